@@ -1,0 +1,36 @@
+* Loop phase margin
+* The loop of each TIA is broken between its input node (sig_in, rep_in) and its feedback
+* node (sig_fb, rep_fb) by a 0 V probe source from input to feedback (vprobe_sig,
+* vprobe_rep), and a probe current source drives each input node (iprobe_sig, iprobe_rep).
+* The deck runs two ac analyses, the first with 1 V in the voltage probes and the second
+* with 1 A in the current probes, and the loop gain follows by combining both injections.
+.control
+setplot previous
+set voltage_plot = $curplot
+let tv_sig = -v(sig_fb) / v(sig_in)
+let tv_rep = -v(rep_fb) / v(rep_in)
+setplot next
+let ti_sig = i(vprobe_sig) / (1 - i(vprobe_sig))
+let ti_rep = i(vprobe_rep) / (1 - i(vprobe_rep))
+let loop_sig = ({$voltage_plot}.tv_sig * ti_sig - 1) / ({$voltage_plot}.tv_sig + ti_sig + 2)
+let loop_rep = ({$voltage_plot}.tv_rep * ti_rep - 1) / ({$voltage_plot}.tv_rep + ti_rep + 2)
+
+* margin at the first unity crossing of each loop
+let loop_sig_db = db(loop_sig)
+let loop_rep_db = db(loop_rep)
+let loop_sig_phase = cph(loop_sig) * 180 / pi
+let loop_rep_phase = cph(loop_rep) * 180 / pi
+meas ac unity_sig when loop_sig_db=0 fall=1
+meas ac unity_rep when loop_rep_db=0 fall=1
+meas ac phase_sig find loop_sig_phase at=unity_sig
+meas ac phase_rep find loop_rep_phase at=unity_rep
+let margin_sig = 180 + phase_sig
+let margin_rep = 180 + phase_rep
+let phase_margin_deg = margin_sig
+if margin_rep lt margin_sig
+  let phase_margin_deg = margin_rep
+end
+echo "phase_margin_sig_deg = $&margin_sig"
+echo "phase_margin_rep_deg = $&margin_rep"
+echo "phase_margin_deg = $&phase_margin_deg"
+.endc

@@ -1,0 +1,67 @@
+# Deck runner for the measurement tests
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+KIT_CORNER = [
+    ".lib {models}/cornerMOSlv.lib mos_tt",
+    ".lib {models}/cornerMOShv.lib mos_tt",
+    ".lib {models}/cornerRES.lib res_typ",
+    ".lib {models}/cornerCAP.lib cap_typ",
+    ".lib {models}/cornerHBT.lib hbt_typ",
+]
+
+
+class Run:
+    """Outcome of one ngspice run of a case deck."""
+
+    def __init__(self, returncode, output):
+        self.returncode = returncode
+        self.output = output
+        self.figures = {}
+        for line in output.splitlines():
+            match = FIGURE.match(line)
+            if match:
+                self.figures[match.group(1)] = float(match.group(2))
+
+    @property
+    def failed(self):
+        return self.returncode != 0 or re.search(r"^\s*Error", self.output, re.M) is not None
+
+
+def _set_params(text, params):
+    for name, value in params.items():
+        pattern = re.compile(rf"^(\.param\s+{name}\s*=\s*)\S+", re.M)
+        text, count = pattern.subn(rf"\g<1>{value}", text)
+        if count != 1:
+            raise KeyError(f"no single .param {name} in the deck")
+    return text
+
+
+def run_deck(name, tmp_path, params=None, kit=False):
+    """Run tests/cases/NAME with $ROOT resolved, optional .param values and the kit models."""
+    text = (CASES / name).read_text().replace("$ROOT", str(ROOT))
+    text = _set_params(text, params or {})
+    if kit:
+        pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+        header = [line.format(models=pdk / "models") for line in KIT_CORNER]
+        title, body = text.split("\n", 1)
+        text = "\n".join([title] + header + [body])
+        osdi = sorted((pdk / "osdi").glob("*.osdi"))
+        if not osdi:
+            pytest.fail(f"no OSDI models under {pdk}")
+        (tmp_path / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in osdi))
+    deck = tmp_path / name
+    deck.write_text(text)
+    print(f"running {name} {params or ''}", file=sys.stderr)
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=600
+    )
+    return Run(result.returncode, result.stdout + result.stderr)

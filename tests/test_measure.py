@@ -1,0 +1,152 @@
+# Measurement includes on circuits with known answers
+import math
+
+import numpy as np
+import pytest
+
+from conftest import run_deck
+
+BOLTZMANN = 1.380649e-23
+
+
+def second_order(f, q, f0=1e9):
+    x = f / f0
+    return 1 / abs(1 - x * x + 1j * x / q)
+
+
+def bandwidth(response, reference, low=1e7, high=1e11):
+    """Return the first frequency above low where response falls 3 dB under reference."""
+    grid = np.logspace(math.log10(low), math.log10(high), 200001)
+    level = 20 * np.log10([response(f) for f in grid]) - reference
+    index = np.argmax(level < -3)
+    return grid[index]
+
+
+def loop_margin(a0, p1, p2, rin, rout):
+    gain = a0 * rin / (rin + rout)
+    low, high = 1e3, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        value = gain / ((1 + 1j * middle / p1) * (1 + 1j * middle / p2))
+        low, high = (middle, high) if abs(value) > 1 else (low, middle)
+    value = gain / ((1 + 1j * low / p1) * (1 + 1j * low / p2))
+    return 180 + math.degrees(math.atan2(value.imag, value.real))
+
+
+# ac: transimpedance, bandwidth, peaking
+
+def test_lowpass_bandwidth(tmp_path):
+    run = run_deck("ac_lowpass.sp", tmp_path)
+    assert not run.failed, run.output
+    expected = bandwidth(lambda f: 1 / abs(1 + 1j * f / 1e9), 20 * math.log10(1 / abs(1 + 1j * 1e-2)))
+    assert run.figures["bw_mhz"] == pytest.approx(expected / 1e6, rel=2e-3)
+    assert run.figures["zt_dbohm"] == pytest.approx(60.0, abs=0.01)
+    assert run.figures["peaking_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("q", [0.7071067811865476, 2.0])
+def test_second_order_peaking(tmp_path, q):
+    run = run_deck("ac_second_order.sp", tmp_path, {"q": q})
+    assert not run.failed, run.output
+    reference = 20 * math.log10(second_order(1e7, q))
+    peak = 20 * math.log10(max(second_order(f, q) for f in np.logspace(7, 11, 400001))) - reference
+    assert run.figures["peaking_db"] == pytest.approx(peak, abs=0.02)
+    expected = bandwidth(lambda f: second_order(f, q), reference)
+    assert run.figures["bw_mhz"] == pytest.approx(expected / 1e6, rel=3e-3)
+
+
+def test_missing_output_fails(tmp_path):
+    run = run_deck("ac_missing_output.sp", tmp_path)
+    assert run.failed
+    assert "bw_mhz" not in run.figures and "peaking_db" not in run.figures
+
+
+# noise
+
+def test_resistor_noise(tmp_path):
+    run = run_deck("noise_resistor.sp", tmp_path)
+    assert not run.failed, run.output
+    expected = math.sqrt(4 * BOLTZMANN * 300.15 / 1e3 * (1e9 - 1e6))
+    assert expected * 1e9 == pytest.approx(128.7, abs=0.05)
+    assert run.figures["inoise_na"] == pytest.approx(expected * 1e9, rel=2e-3)
+
+
+def test_kit_resistor_makes_noise(tmp_path):
+    run = run_deck("noise_kit_resistor.sp", tmp_path, kit=True)
+    assert not run.failed, run.output
+    resistance = run.figures["resistance_ohm"]
+    assert 700 < resistance < 1300
+    expected = math.sqrt(4 * BOLTZMANN * 300.15 / resistance * (1e9 - 1e6))
+    assert run.figures["inoise_na"] == pytest.approx(expected * 1e9, rel=0.02)
+
+
+def test_wrong_band_fails(tmp_path):
+    run = run_deck("noise_wrong_band.sp", tmp_path)
+    assert run.failed
+    assert "inoise_na" not in run.figures
+
+
+# loop stability
+
+@pytest.mark.parametrize("p2_sig, p2_rep", [(300e6, 100e6), (100e6, 300e6)])
+def test_phase_margin_worst_of_two(tmp_path, p2_sig, p2_rep):
+    run = run_deck("stb_two_loops.sp", tmp_path, {"p2_sig": p2_sig, "p2_rep": p2_rep})
+    assert not run.failed, run.output
+    signal = loop_margin(100, 1e6, p2_sig, 1e3, 10)
+    replica = loop_margin(200, 1e6, p2_rep, 1e3, 1e3)
+    assert run.figures["phase_margin_sig_deg"] == pytest.approx(signal, abs=0.2)
+    assert run.figures["phase_margin_rep_deg"] == pytest.approx(replica, abs=0.2)
+    assert run.figures["phase_margin_deg"] == pytest.approx(min(signal, replica), abs=0.2)
+    assert abs(signal - replica) > 5
+
+
+# calibration
+
+def test_calibration_figures(tmp_path):
+    run = run_deck("cal_synthetic.sp", tmp_path)
+    assert not run.failed, run.output
+    assert run.figures["offset_untrimmed_mv"] == pytest.approx(23.0, abs=0.05)
+    assert run.figures["offset_mv"] == pytest.approx(3.0, abs=0.05)
+    assert run.figures["cycles"] == 79
+    assert run.figures["code"] == 37
+    assert run.figures["code_plus"] == 47
+    assert run.figures["code_minus"] == 27
+    assert run.figures["polarity_errors"] == 0
+
+
+def test_calibration_swapped_sign_counts(tmp_path):
+    run = run_deck("cal_synthetic.sp", tmp_path, {"swap": 1})
+    assert not run.failed, run.output
+    assert run.figures["polarity_errors"] == 2
+
+
+def test_calibration_without_done_fails(tmp_path):
+    run = run_deck("cal_synthetic.sp", tmp_path, {"done_present": 0})
+    assert run.failed
+    assert "cycles" not in run.figures and "offset_mv" not in run.figures
+
+
+# whole circuit
+
+def test_frontend_clean(tmp_path):
+    run = run_deck("frontend_synthetic.sp", tmp_path)
+    assert not run.failed, run.output
+    assert run.figures["errors"] == 0
+    assert run.figures["power_mw"] == pytest.approx(26.2, rel=1e-3)
+    assert run.figures["code_first"] == 37 and run.figures["code_second"] == 37
+
+
+@pytest.mark.parametrize(
+    "params, expected",
+    [
+        ({"polarity": -1}, 127),
+        ({"done_second": 0}, 1),
+        ({"late_cycles": 1}, 1),
+        ({"c2_0": 0}, 1),
+    ],
+    ids=["swapped_sign", "missing_done", "wrong_cycle_count", "code_mismatch"],
+)
+def test_frontend_errors_count(tmp_path, params, expected):
+    run = run_deck("frontend_synthetic.sp", tmp_path, params)
+    assert not run.failed, run.output
+    assert run.figures["errors"] == expected
