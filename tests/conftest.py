@@ -58,7 +58,7 @@ def run_deck(name, tmp_path, params=None, kit=False):
         if not osdi:
             pytest.fail(f"no OSDI models under {pdk}")
         (tmp_path / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in osdi))
-    deck = tmp_path / name
+    deck = tmp_path / Path(name).name
     deck.write_text(text)
     print(f"running {name} {params or ''}", file=sys.stderr)
     result = subprocess.run(

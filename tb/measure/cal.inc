@@ -1,10 +1,12 @@
 * Calibration figures
-* Takes the nodes vddd, rst_n, done, d0 .. d5, outp and outn of a transient that holds
+* Takes the nodes vddd, rst_n, done, clk, d0 .. d5, outp and outn and the vector residual
+* (the comparator's differential input) of a transient that holds
 * three calibrations: a plain one released at t_release, one with an injected offset of
 * +inject_codes codes released at t_release_plus, and one with -inject_codes codes
-* released at t_release_minus. Each calibration has t_check (release plus 100 clock
-* cycles) as its deadline, and the untrimmed offset is averaged in reset from
-* t_untrimmed to t_release.
+* released at t_release_minus. Each is read at its deadline (t_check, t_check_plus,
+* t_check_minus), and the untrimmed offset is averaged in reset from
+* t_untrimmed to t_release. The trimmed offset is averaged from 100 ns after done to the
+* plain calibration's deadline.
 .control
 meas tran vddd_level avg v(vddd) from=0 to=10n
 let vth = vddd_level / 2
@@ -19,7 +21,7 @@ meas tran done_peak max v(done) from=$&t_release to=$&t_check
 meas tran done_peak_plus max v(done) from=$&t_release_plus to=$&t_check_plus
 meas tran done_peak_minus max v(done) from=$&t_release_minus to=$&t_check_minus
 if (done_peak lt vth) + (done_peak_plus lt vth) + (done_peak_minus lt vth)
-  echo "Error: done was not asserted within 100 cycles of a release"
+  echo "Error: done was not asserted by a deadline"
   quit 1
 end
 
@@ -28,8 +30,21 @@ meas tran released when v(rst_n)=vth rise=1 from=$&t_untrimmed
 meas tran finished when v(done)=vth rise=1 from=$&t_release
 let cycles = ceil((finished - released) / t_clk - 1e-3)
 
-* trimmed offset after the deadline
-meas tran trimmed avg out_diff from=$&t_check to=$&t_settled
+* filtered residual at each comparator decision of the plain calibration
+* The deck defines the vector residual, the differential comparator input.
+let edge = 1
+while edge le cycles
+  unlet edge_time edge_residual
+  meas tran edge_time when v(clk)=vth rise=$&edge from=$&released
+  meas tran edge_residual find residual at=$&edge_time
+  let residual_uv = edge_residual * 1e6
+  echo "decision $&edge: residual $&residual_uv uV"
+  let edge = edge + 1
+end
+
+* trimmed offset after done
+let t_trimmed = finished + 100n
+meas tran trimmed avg out_diff from=$&t_trimmed to=$&t_check
 let offset_mv = abs(trimmed) * 1e3
 
 * codes at each deadline

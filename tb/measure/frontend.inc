@@ -1,8 +1,9 @@
 * Whole-circuit figures
 * Takes the nodes vcc, vddd, rst_n, done, d0 .. d5, outp and outn and the supply sources
 * vvcc and vvddd of a transient with two calibrations (reset asserted at t_reset_N,
-* released at t_release_N, deadline t_check_N at 100 clock cycles, offset averaged up to
-* t_settled_N) and a PRBS-7 pattern of prbs_bits whose judged period starts at t_prbs.
+* released at t_release_N, deadline t_check_N at 100 clock cycles, offset averaged from
+* 100 ns after done to the deadline) and a PRBS-7 pattern of prbs_bits whose judged
+* period runs from t_prbs to t_prbs_end.
 .control
 meas tran vddd_level avg v(vddd) from=0 to=10n
 let vth = vddd_level / 2
@@ -14,9 +15,9 @@ foreach run 1 2
   let t_reset_now = t_reset_$run
   let t_release_now = t_release_$run
   let t_check_now = t_check_$run
-  let t_settled_now = t_settled_$run
   unlet done_peak released finished trimmed
   meas tran done_peak max v(done) from=$&t_release_now to=$&t_check_now
+  let t_trimmed = t_check_now - 0.5u
   if done_peak lt vth
     echo "frontend miss: calibration $run, done missing after 100 cycles"
     let errors = errors + 1
@@ -28,9 +29,10 @@ foreach run 1 2
       echo "frontend miss: calibration $run took $&cycles_now cycles"
       let errors = errors + 1
     end
+    let t_trimmed = finished + 100n
   end
 
-  meas tran trimmed avg out_diff from=$&t_check_now to=$&t_settled_now
+  meas tran trimmed avg out_diff from=$&t_trimmed to=$&t_check_now
   let offset_now = abs(trimmed) * 1e3
   if offset_now gt 8
     echo "frontend miss: calibration $run, offset $&offset_now mV after trim"

@@ -1,0 +1,227 @@
+Design
+======
+
+TIA and replica core
+--------------------
+
+The core (``tia_core`` in ``spice/tia_core.spice``) holds two identical
+shunt-feedback TIAs and the cascode bias. The signal TIA takes the photodiode
+at ``in``. The replica takes a 1 pF cap_cmim dummy at ``rep_in``, whose other
+plate sits on ``vpd``, so supply noise on the photodiode cathode reaches both
+inputs alike. The post-amplifier amplifies ``tia_out - rep_out``, and a
+photocurrent into ``in`` lowers ``tia_out``.
+
+Each TIA (``tia`` in ``spice/tia.spice``) has a common-emitter input Q1 with
+cascode Q2 and load Rc. The emitter follower Q3 buffers node X, and its
+collector is fed through Rcf. Below Q3, Rls and Rsink form a level shift, and
+Rf closes the loop from the node F between them to ``fb``. The feedback holds
+``in`` and F at one Vbe of Q1, so ``tia_out`` sits at F (1 + Rls/Rsink) and the
+transimpedance is Rf (1 + Rls/Rsink) T/(1 + T), with T the loop gain.
+
+=======  =========  ================================================================
+Port     Direction  Use
+=======  =========  ================================================================
+in       input      signal TIA input (photodiode anode)
+fb       input      feedback end of the signal Rf, joined to ``in`` at the top level
+rep_in   input      replica input with the dummy capacitor
+rep_fb   input      feedback end of the replica Rf, joined to ``rep_in``
+vpd      supply     photodiode cathode and far plate of the dummy
+tia_out  output     signal TIA output
+rep_out  output     replica output
+vcas     output     cascode bias, also for the post-amplifier cascodes
+vcc      supply     2.375 V to 2.625 V
+gnd      supply     ground and substrate
+ib_cas   input      100 µA bias current, drawn from VCC by the bench
+=======  =========  ================================================================
+
+In the top level, ``fb`` is joined to ``in`` and ``rep_fb`` to ``rep_in``.
+The stability bench opens the loops there, which is why they are ports.
+
+Sizes
+~~~~~
+
+==========  ==========================  =====================================================================
+Device      Size                        Reason
+==========  ==========================  =====================================================================
+Q1          2 × npn13G2, Nx = 10        minimum C_T/gm within the noise aim (see below)
+Q2          npn13G2, Nx = 4             carries up to 6 mA below its high-injection knee
+Rc          rsil 160 Ω, w = 4 µm        sets Ic1 to 4.25 mA at tt from the drop left above X
+Q3          npn13G2, Nx = 10            low current density, so a small Vbe3 leaves more drop on Rc
+Rcf         rsil 630 Ω, w = 2 µm        0.9 Rsink holds Vce3 under 1.5 V at 100 µA and Vbc3 under +0.4 V dark
+Rls         rsil 175 Ω, w = 2 µm        0.25 Rsink lifts ``tia_out`` 25% above F
+Rsink       rsil 700 Ω, w = 2 µm        follower current near 1.2 mA at tt
+Rf          rsil 1.3 kΩ, w = 1 µm       64 dBΩ with the level shift, and bandwidth at slow and hot
+Dummy       cap_cmim 25.8 µm × 25.8 µm  1.0 pF, equal to the photodiode junction
+Qd1, Qd2    npn13G2, Nx = 1             two Vbe of the cascode bias at 100 µA
+Rbias       rsil 1.5 kΩ, w = 1 µm       adds 0.15 V to the two Vbe
+Rfilter     rsil 500 Ω, w = 1 µm        with the decoupling capacitor, filters the bias above 130 MHz
+Decoupling  cap_cmim 40 µm × 40 µm      2.4 pF on ``vcas``
+==========  ==========================  =====================================================================
+
+Every npn13G2 has its substrate on ``gnd``, and every rsil has its body on
+``gnd``. Wire estimates are placed on ``in`` (20 fF), X and F (10 fF each),
+the two outputs (10 fF each) and ``vcas`` (30 fF).
+
+The drop on Rc is what the supply leaves above X = Vbe3 + (1 + Rls/Rsink) F.
+The gain of the input stage is this drop divided by n Vt whatever Rc is, so
+the loop gain is lowest at 2.375 V and high temperature. A large Q3, a level
+shift of 0.25 and Rf = 1.3 kΩ keep the bandwidth above 1 GHz there. A pmos
+source beside Rc was not used, because at 2.375 V it would have about 0.4 V of
+source-drain voltage, and a device wide enough to stay saturated with that
+adds too much capacitance at X.
+
+Choosing Q1
+~~~~~~~~~~~
+
+Q1 is sized by the input-noise spectrum of a common-emitter shunt-feedback
+preamplifier (Low-Noise Preamplifier, section 7.4.3, equation (7.159)). Its
+four terms are the thermal noise of Rf, the base shot noise, the thermal noise
+of rb seen through the photodiode capacitance, and the collector shot noise:
+
+.. math::
+
+   S(f) = \frac{4kT}{R_f} + \frac{2qI_c}{\beta}
+          + 4kT\,r_b\,(2\pi f C_d)^2
+          + 2qI_c \left(\frac{2\pi f C_T}{g_m}\right)^2
+
+Here C_d = 1 pF and C_T = C_d + C_π + C_μ + 50 fF of wiring. The script
+``design/q1_choice.py`` integrates this spectrum from 1 MHz to 1 GHz for two
+and four devices, Nx = 1 to 10 and Ic1 = 2 mA to 4.25 mA, with gm, β, rb,
+C_π and C_μ read from ``design/tables/npn13g2.csv``. The replica's noise adds
+in full, so the figure for both TIAs is √2 times that of one.
+
+The script keeps the candidates whose four terms stay under 200 nA for both
+TIAs and takes the one with the smallest C_T/gm. Delays within 1% of the
+smallest count as equal, because the tables scatter by about that much, and
+the candidate with fewer devices and then less noise is preferred. Run it with
+``python3 design/q1_choice.py``.
+
+At the chosen current the candidates compare as follows (typ, 27 C,
+Rf = 1.3 kΩ). The last column adds a budget of 0.45e-14 A² a TIA for the
+other sources (photodiode series resistance, Rc, Rls, Rsink, post-amplifier).
+
+=======  ==  =======  ===  ======  ==============  ===========  ===============  ====================
+Devices  Nx  gm (mS)  β    rb (Ω)  C_π + C_μ (fF)  C_T/gm (ps)  Four terms (nA)  With the budget (nA)
+=======  ==  =======  ===  ======  ==============  ===========  ===============  ====================
+2        2   119.8    604  19.83   41.4            9.11         204              225
+2        4   134.8    711  11.34   59.9            8.23         192              214
+2        6   141.9    752  8.03    76.6            7.94         187              209
+2        8   146.1    771  6.24    92.5            7.82         184              207
+2        10  148.3    782  5.12    107.9           7.81         183              206
+4        3   141.9    753  7.75    77.3            7.95         186              209
+4        5   148.4    783  4.94    109.0           7.81         182              206
+4        6   151.2    789  4.19    124.6           7.77         181              205
+=======  ==  =======  ===  ======  ==============  ===========  ===============  ====================
+
+The chosen point is two devices of Nx = 10 with Ic1 = 4.25 mA. For this pair
+the integrated noise hardly moves with Ic1 (183 nA at 2 mA and at 4.25 mA),
+while C_T/gm falls from 15.7 ps to 7.8 ps, so Ic1 is taken as high as the
+power budget allows. Four devices of Nx = 5 or 6 come within 1% but need
+twice the devices in the common-centroid row. The four terms of both TIAs at
+the chosen point are 172 nA at typ and 0 C and 213 nA at slow and 85 C.
+The simulated noise of the whole core at tt (198.7 nA, below) is 9% above
+the four terms alone.
+
+Design tables
+~~~~~~~~~~~~~
+
+``design/tables.py`` simulates the kit models with ngspice on one thread in
+a temporary folder and writes three CSV files under ``design/tables/``. Each
+file starts with a line naming the script, and you must not edit the files by
+hand. Regenerate them with ``python3 design/tables.py`` (about 10 s).
+
+================  =============================================================================================
+File              Content
+================  =============================================================================================
+npn13g2.csv       Vbe, gm/Ic, fT, β, C_π, C_μ, rb and the self-heating rise against Ic, Nx = 1 to 10, Vce = 1 V
+sg13_hv_nmos.csv  gm/Id, Id/W and fT against Vgs, L = 0.45 µm and 1 µm, W = 10 µm, Vds = 1 V
+sg13_hv_pmos.csv  the same for the pmos, with magnitudes of Vgs, Vds and Id
+================  =============================================================================================
+
+Every table covers the corners typ (hbt_typ, mos_tt), slow (hbt_wcs, mos_ss)
+and fast (hbt_bcs, mos_ff) at 0, 27 and 85 C. fT is f times the magnitude of
+h21, read where that magnitude is near 10. C_π and C_μ are the model's operating-point capacitances,
+and C_μ includes the extrinsic and parasitic base-collector parts. rb comes
+from the model at each bias and temperature: its intrinsic part is the
+inverse of the VBIC operating-point conductance gx, and its extrinsic part is
+the model's rbx scaled to the device temperature (ambient plus self-heating)
+by the model's own exponent xrb.
+
+DC levels
+~~~~~~~~~
+
+The block bench prints the levels that the post-amplifier sees. At 100 µA the
+photocurrent flows through Rf into F, so ``tia_out`` falls by about
+Iph Rf (1 + Rls/Rsink).
+
+==========  ========  ================  =====================
+Corner      ``vcas``  ``tia_out`` dark  ``tia_out`` at 100 µA
+==========  ========  ================  =====================
+tt          1.695 V   1.026 V           0.858 V
+slow        1.773 V   1.053 V           0.881 V
+fast        1.557 V   0.962 V           0.790 V
+fast_rhigh  1.613 V   0.949 V           0.721 V
+==========  ========  ================  =====================
+
+Block bench
+~~~~~~~~~~~
+
+``tb/blocks/tia_core.sp`` drives the core from the photodiode model (a current
+source, a 1 pF junction and 20 Ω in series, 100 nA dark current, cathode on
+VCC) and feeds ``ib_cas`` from a 100 µA source with 1 MΩ in parallel. Each
+output is loaded with 50 fF for the post-amplifier input and 20 fF of wire. A
+second copy of the core on its own supply, with the signal loop opened
+between ``fb`` and ``in``, gives the loop gain by voltage and current
+injection. The bench prints these figures:
+
+=====================================  ==========================================================
+Figure                                 Meaning
+=====================================  ==========================================================
+zt_dbohm                               ``tia_out - rep_out`` at 10 MHz
+bw_mhz                                 -3 dB frequency of ``tia_out - rep_out``
+peaking_db                             highest point above the 10 MHz value
+inoise_na                              input-referred noise of both TIAs, 1 MHz to 1 GHz (.noise)
+vce_max_v                              largest Vce over every npn13G2, dark and at 100 µA
+vbc_max_v                              largest Vbc over every npn13G2, dark and at 100 µA
+ic1_ma                                 Q1 collector current of the signal TIA, dark
+supply_ma                              VCC current of the core and its bias, dark
+loop_gain                              signal loop gain at 10 MHz
+phase_margin_deg                       signal loop phase margin
+vcas_v, tia_out_dark_v, tia_out_lit_v  DC levels for the post-amplifier
+=====================================  ==========================================================
+
+The results below come from the schematic, with estimated wire loads, by
+``signoff sim signoff/crossings.toml tia_core --corner CORNER --at temp=0,85``
+(and ``--corner tt`` alone for 27 C). A run takes about 1 s. slow_hot equals
+slow at both temperatures, so it is not repeated.
+
+==========  ========  ========  ========  ============  ==========  =======  =======  ========  ===========  ====  ========
+Corner      Temp (C)  Zt (dBΩ)  BW (MHz)  Peaking (dB)  Noise (nA)  Vce (V)  Vbc (V)  Ic1 (mA)  Supply (mA)  T     PM (deg)
+==========  ========  ========  ========  ============  ==========  =======  =======  ========  ===========  ====  ========
+tt          27        64.4      1541      0.01          198.7       1.071    0.062    4.25      10.94        11.8  90.6
+tt          0         63.7      1628      0.01          193.1       1.037    0.138    4.25      11.22        12.0  91.3
+tt          85        65.8      1381      0.00          210.6       1.233    0.083    4.27      10.51        11.1  89.5
+slow        0         64.6      1224      0.01          194.5       1.012    0.267    2.96      8.32         9.4   91.9
+slow        85        66.7      1062      0.00          215.5       1.141    0.111    3.12      7.98         8.5   90.8
+fast        0         62.5      2110      0.02          195.5       1.081    0.040    5.93      15.01        14.7  91.9
+fast        85        64.6      1766      0.01          209.7       1.314    0.065    5.76      13.78        13.8  89.4
+fast_low    0         62.3      1640      0.02          196.4       1.019    0.235    4.07      11.25        11.5  93.5
+fast_low    85        64.5      1418      0.01          210.4       1.090    0.075    4.32      10.87        11.5  91.2
+fast_rhigh  0         64.9      1872      0.01          177.3       1.187    0.086    4.60      11.59        16.0  88.9
+fast_rhigh  85        67.1      1539      0.00          192.3       1.449    0.184    4.47      10.65        14.8  86.8
+slow_rlow   0         62.1      1405      0.01          211.0       1.084    0.292    3.76      10.69        8.7   94.2
+slow_rlow   85        64.2      1235      0.00          231.9       1.049    0.115    3.98      10.26        8.0   92.9
+==========  ========  ========  ========  ============  ==========  =======  =======  ========  ===========  ====  ========
+
+Every row of the core holds at every corner that was run. The transimpedance
+is at least 62.1 dBΩ and the bandwidth at least 1062 MHz (slow, 85 C), which
+the post-amplifier pole above 4 GHz lowers to about 1.03 GHz at the final
+output. Peaking stays under 0.02 dB and the noise at or under 231.9 nA
+(slow_rlow, 85 C), inside the stretch of 250 nA. The largest Vce is 1.449 V
+(Q3 at fast_rhigh, 85 C, 100 µA) and the largest Vbc +0.292 V (Q3 at
+slow_rlow, 0 C, dark). The extracted core has not been simulated yet.
+
+The loop gain at slow and 0 C is 9.4, below the 12 that the plan set for
+Rf = 1.6 kΩ. With Rf = 1.3 kΩ the input pole is higher, and the bandwidth at
+that corner is 1224 MHz. The pole at X stays far above the crossover, so the
+phase margin is 87° to 94° and the response does not peak.

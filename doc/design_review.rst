@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the
+requirements and the plan, and who worked concrete cases through it. A second
+review of the plan added cases S1 to S3. Each finding below gives the failing
+case, its severity, the fix in the design (or the reason for none), and the
+test or run that covers it. A covering part that is not built yet is named as
+such, and its item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Inverting kit cells between the logic and the DAC make the DAC see
+       63 − code, so a +10 mV offset drives every trial bit to 1 and the
+       search ends at code 63.
+     - high
+     - Non-inverting ``sg13g2_buf_1`` cells drive D[5:0] (``tb/cosim.sp``), so
+       d_k equals code[k]. The polarity at each pin is given in the datasheet.
+     - The cal bench injects +20 mV and −20 mV (ten codes) and prints
+       ``polarity_errors``, which counts a code more than one code away from
+       its expected value. ``tests/test_measure.py`` shows that a swapped sign
+       counts both cases.
+   * - R2
+     - The adc bridges' default thresholds leave an unknown band, which the
+       Verilog takes as a second clock edge, so the logic steps twice a cycle
+       and the settling wait halves.
+     - medium
+     - Every adc bridge has in_low = in_high = vddd/2 (``tb/cosim.sp``).
+     - ``frontend.errors`` counts a cycle count other than 79 (a wrong count is
+       a case in ``tests/test_measure.py``). The logic's own bench with a clock
+       through x is not built yet.
+   * - R3
+     - The loop gain carries the level-shift divider and rπ/(rπ + Rf), so at
+       slow, 0 C and 2.375 V the plan's output bandwidth was 0.74 to 0.86 GHz.
+     - high
+     - Q3 is Nx = 10, Rls/Rsink = 0.25 and Rf = 1.3 kΩ. The loop gain at slow
+       and 0 C is 9.4, below the plan's 12, but the input pole moved up with
+       the smaller Rf and the bandwidth there is above 1.2 GHz at the core.
+     - The ac rows at every corner at 0, 27 and 85 C in
+       ``signoff run signoff/frontend.toml``.
+   * - R4
+     - With the 100 µA step at fast, the degenerated post-amplifier switches
+       fully, its resistor tail loses current and the off device reaches Vce
+       1.6 to 1.7 V. The DAC current was left out of the output level.
+     - high
+     - npn13G2 cascodes on the outputs with bases on vcas, Rcm sized for tail
+       plus DAC current.
+     - ``frontend.vce_max_v`` with the 100 µA step at every corner, and the
+       post-amplifier block bench with the pair fully switched at codes 0 and
+       63.
+   * - R5
+     - The follower's current falls by Iph (1 + Rf/Rsink) under photocurrent,
+       so its Vce reached 1.58 to 1.64 V at fast with 100 µA.
+     - high
+     - Rcf/Rsink = 0.9 with Rf = 1.3 kΩ, sized at the crossing of S1.
+     - ``frontend.vce_max_v`` at fast, and the row ``tia_vce`` of
+       ``signoff/crossings.toml`` on the core bench at 0 and 100 µA.
+   * - R6
+     - The stability row could not be measured on an extracted core, because
+       no port of tia_core lay inside the loop.
+     - medium
+     - Ports fb and rep_fb at the feedback ends, and rep_in for the replica
+       input, joined at the top level. The stability bench breaks both loops
+       there.
+     - ``stb`` at every corner on the schematic. The drawn core, on which it
+       must also run, is not built yet.
+   * - R7
+     - The level shifters' hardest case (a weak pull-down from 1.08 V against a
+       pull-up at 2.625 V, slow NMOS and fast PMOS) was in no corner.
+     - medium
+     - vddd = 1.08 V at both extremes. Shifters sized with a ratio of about 2
+       at sf, 0 C, 2.625 V and 1.08 V.
+     - cal and frontend at every corner, and the crossing rows of
+       ``signoff/crossings.toml`` at sf_cold and fs_cold (see S3).
+   * - R8
+     - A residual within the noise made two resets give different codes about
+       4% of the time.
+     - medium
+     - A majority of 7 decisions on every bit (S2), and seeded noise at the
+       input, the filter and the comparator in the frontend bench.
+     - ``frontend.errors`` counts a second reset with another code. The
+       remaining probability from the model is not stated yet, because the
+       model is not built.
+   * - R9
+     - The comparator's input pair adds about 0.5 pF to each filter node, and
+       the logic acts on a decision one edge old, so the plan's wait was
+       3.6 to 4.3 τ.
+     - medium
+     - Filter 10 kΩ and 1 pF. Every decision used was taken at least 250 ns
+       (5 cycles, 14 τ at slow) after the trial bit changed.
+     - ``cal.offset`` at every corner with mismatch. The cal bench prints the
+       filtered residual at each decision.
+   * - R10
+     - The CI time left out two calibrations a frontend run, the drawn core's
+       configuration and the fault reruns.
+     - medium
+     - Faults are aimed at the short benches and the core's LVS, never at cal
+       or frontend.
+     - CI's wall time, recorded with each landing.
+   * - S1
+     - At the fast process, 85 C and 2.625 V with high (wcs) resistors, the
+       follower's Vce with 100 µA came to 1.58 V, a crossing that no corner
+       held.
+     - high
+     - Rf 1.3 kΩ and Rcf/Rsink 0.9, sized at that crossing (1.449 V).
+     - Row ``tia_vce`` of ``signoff/crossings.toml`` at fast_rhigh.
+   * - S2
+     - The likeliest code boundary, 31/32, was decided by one noisy comparison,
+       so two resets could return 32 and 31.
+     - medium
+     - The majority of 7 decisions is taken on all six bits. A bit takes 12
+       cycles, so the sequence is 2 + 4 + 72 + 1 = 79 cycles.
+     - ``cal.cycles`` and ``frontend.errors`` (second reset, cycle count 79).
+   * - S3
+     - No corner held slow NMOS at 0 C with VCC 2.625 V and VDDD 1.08 V, the
+       level shifters' hardest case.
+     - medium
+     - Shifters sized there with a ratio of about 2.
+     - Rows ``dac_shifters`` and ``comparator_decisions`` of
+       ``signoff/crossings.toml`` at sf_cold and fs_cold.

@@ -1,0 +1,35 @@
+Front end offset calibration
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/frontend.spice
+.include $ROOT/tb/frontend_bench.inc
+.include $ROOT/tb/frontend_nodeset.inc
+.include $ROOT/tb/cal_schedule.inc
+.include $ROOT/tb/cosim.sp
+
+* reset from the bench, once for each calibration, released off the clock edges
+Vreset reset_source 0 pwl(0 0 {t_release} 0 {t_release + 1n} {vddd}
++ {t_reset_plus} {vddd} {t_reset_plus + 1n} 0 {t_release_plus} 0 {t_release_plus + 1n} {vddd}
++ {t_reset_minus} {vddd} {t_reset_minus + 1n} 0 {t_release_minus} 0 {t_release_minus + 1n} {vddd})
+Rreset reset_source rst_n 50
+
+* known offsets of +inject_codes and -inject_codes codes
+* A code moves one DAC unit (ib_dac) from one output to the other, so a current of
+* inject_codes units into one output and out of the other needs exactly that many codes.
+.param inject = {inject_codes * 6.5u}
+Iplus_in vcc outp pwl(0 0 {t_reset_plus} 0 {t_reset_plus + 1n} {inject} {t_reset_minus} {inject} {t_reset_minus + 1n} 0)
+Iplus_out outn 0 pwl(0 0 {t_reset_plus} 0 {t_reset_plus + 1n} {inject} {t_reset_minus} {inject} {t_reset_minus + 1n} 0)
+Iminus_in vcc outn pwl(0 0 {t_reset_minus} 0 {t_reset_minus + 1n} {inject})
+Iminus_out outp 0 pwl(0 0 {t_reset_minus} 0 {t_reset_minus + 1n} {inject})
+
+Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 vcc vddd 0 ib_cas ib_dac frontend
+
+.save v(vddd) v(rst_n) v(done) v(clk) v(outp) v(outn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
++ v(xfe.sense_p) v(xfe.sense_n)
+
+.control
+set num_threads=1
+tran 1n $&t_stop
+let residual = v(xfe.sense_p) - v(xfe.sense_n)
+.endc
+.include $ROOT/tb/measure/cal.inc
+.end

@@ -1,0 +1,18 @@
+Front end input-referred noise
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/frontend.spice
+.include $ROOT/tb/frontend_bench.inc
+.include $ROOT/tb/frontend_nodeset.inc
+.include $ROOT/tb/fixed_code.inc
+
+* photocurrent source, the noise input
+Iphoto vcc pd_inner dc 0 ac 1
+
+Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 vcc vddd 0 ib_cas ib_dac frontend
+
+.control
+set num_threads=1
+noise v(outp, outn) Iphoto dec 40 1e6 1e9
+.endc
+.include $ROOT/tb/measure/noise.inc
+.end

@@ -1,0 +1,39 @@
+TIA loop stability
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/tb/frontend_bench.inc
+.include $ROOT/tb/fixed_code.inc
+.param va = 1
+.param ia = 0
+
+* both loops broken between input and feedback node
+Vprobe_sig sig_in sig_fb dc 0 ac {va}
+Iprobe_sig 0 sig_in dc 0 ac {ia}
+Vprobe_rep rep_in rep_fb dc 0 ac {va}
+Iprobe_rep 0 rep_in dc 0 ac {ia}
+Vshort_in in sig_in 0
+
+* the front end with its blocks wired as at the top level
+Xcore sig_in sig_fb rep_in rep_fb vcc tia_out rep_out vcas vcc 0 ib_cas tia_core
+Xpost rep_out tia_out outp outn vcas vcc 0 postamp
+Xdac d0 d1 d2 d3 d4 d5 outp outn vcc vddd 0 ib_dac trim_dac
+Xfilter outp outn sense_p sense_n 0 cal_filter
+Xcomparator sense_p sense_n clk cmp vcc vddd 0 comparator
+Cw_sense_p sense_p 0 6f
+Cw_sense_n sense_n 0 6f
+
+* start near the bias point, because the self-heating HBT models stall from zero
+.nodeset v(sig_in)=0.8 v(rep_in)=0.8 v(tia_out)=1.0 v(rep_out)=1.0 v(vcas)=1.7 v(ib_cas)=1.7
++ v(xcore.xsignal.x)=1.9 v(xcore.xsignal.c1)=0.9 v(xcore.xsignal.c3)=1.8 v(xcore.xsignal.f)=0.8
++ v(xcore.xreplica.x)=1.9 v(xcore.xreplica.c1)=0.9 v(xcore.xreplica.c3)=1.8 v(xcore.xreplica.f)=0.8
++ v(xcore.d1)=0.9 v(xcore.d2)=0.15
+
+.control
+set num_threads=1
+ac dec 40 1e5 50e9
+alterparam va = 0
+alterparam ia = 1
+reset
+ac dec 40 1e5 50e9
+.endc
+.include $ROOT/tb/measure/stb.inc
+.end
