@@ -48,6 +48,57 @@ Low gain
    of 1.54. The npn13G2's internal emitter resistance (7.13 Ω × 4/Nx) adds to
    the degeneration. Nx = 4 and 29 Ω give 2.16.
 
+Comparator and filter
+---------------------
+
+Wrong decisions from kickback
+   A plain StrongARM gave 16 wrong decisions at tt. The ±0.5 mV decisions
+   alternated, because the previous decision left −1.24 mV on the filter.
+   During regeneration and reset the two pair drains move unequally and
+   couple through the gate-drain capacitance of the pair, and part of that
+   charge stays behind the 10 kΩ filter resistors. Reset equalizers on the
+   latch and on the pair drains brought the residual to 0.48 mV, and MOS
+   capacitors of 18 µm from each input to the opposite pair drain brought it
+   to about 20 µV. Without the equalizers the neutralizers alone left
+   218 µV, so both are kept.
+
+Filter time constant longer than planned
+   The neutralizers raise the comparator's input load to about 0.75 pF, so
+   τ is 17.5 ns at tt and 20 ns at slow. The logic uses a decision at least
+   250 ns after its trial bit changed, which is 12.5 τ at slow.
+
+Kickback figure mixed with gain and offset
+   The first kickback figure was about 3 mV at ±20 mV, because each
+   evaluation also draws gate charge in proportion to the input and a fixed
+   charge under mismatch. The comparator bench fits and removes both and
+   prints them as ``input_gain`` and ``static_residual_uv``.
+
+Whole circuit
+-------------
+
+Calibration run too slow
+   The first cal run took about 16 minutes of one core, against a budget of
+   3. A profile showed 60% of the time in the PSP model of the MOS devices,
+   of which the DAC held 136. Each bit's unit sinks became one device of 2^k
+   fingers, which the kit's mismatch model scales by area exactly as 2^k
+   units. The shifters drive the switch gates directly, without a second
+   inverter pair. DONE leaves the logic without a kit buffer. With ngspice's
+   default trapezoidal integration and tolerances, and the calibrations
+   packed closer in time, a run takes about 2.6 minutes.
+
+Co-simulation runs once a process
+   The .noise analysis that sizes the frontend bench's input noise started
+   the Icarus simulation, and the transient that followed found it spent
+   ("This VVP simulation has already run and can not be reused", and the
+   logic held code 0). A second circuit in the same process fails alike. The
+   frontend bench is therefore a command, ``tb/frontend_run.py``, which runs
+   ``tb/noise.sp`` and then ``tb/frontend.sp`` in separate processes.
+
+Saved vectors and .noise
+   A netlist ``.save`` stops ngspice's noise analysis ("no data saved").
+   Benches that need both select their vectors with ``save`` in the control
+   block, just before the transient.
+
 Benches and logic
 -----------------
 

@@ -119,6 +119,7 @@ def main():
             f"* {path}",
             f"let vce_now = vecmax({volt(collector)} - {volt(emitter)})",
             f"let vbc_now = vecmax({volt(base)} - {volt(collector)})",
+            f"echo \"npn {path}: vce $&vce_now V, vbc $&vbc_now V\"",
             "if vce_now gt vce_max_v",
             "  let vce_max_v = vce_now",
             "end",
