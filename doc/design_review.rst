@@ -43,7 +43,8 @@ such, and its item stands in ``signoff/pending``.
      - high
      - Q3 is Nx = 10, Rls/Rsink = 0.25 and Rf = 1.3 kΩ. The loop gain at slow
        and 0 C is 9.4, below the plan's 12, but the input pole moved up with
-       the smaller Rf and the bandwidth there is above 1.2 GHz at the core.
+       the smaller Rf. At the output, slow gives 1195, 1138 and 1030 MHz at
+       0, 27 and 85 C with at most 0.1 dB of peaking.
      - The ac rows at every corner at 0, 27 and 85 C in
        ``signoff run signoff/frontend.toml``.
    * - R4

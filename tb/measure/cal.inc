@@ -8,26 +8,26 @@
 * t_untrimmed to t_release. The trimmed offset is averaged from 100 ns after done to the
 * plain calibration's deadline.
 .control
-meas tran vddd_level avg v(vddd) from=0 to=10n
+meas tran vddd_level avg v(vddd) from=0 to=10n > /dev/null
 let vth = vddd_level / 2
 let out_diff = v(outp) - v(outn)
 
 * untrimmed offset at the reset code
-meas tran untrimmed avg out_diff from=$&t_untrimmed to=$&t_release
+meas tran untrimmed avg out_diff from=$&t_untrimmed to=$&t_release > /dev/null
 let offset_untrimmed_mv = abs(untrimmed) * 1e3
 
 * done within 100 cycles of each release
-meas tran done_peak max v(done) from=$&t_release to=$&t_check
-meas tran done_peak_plus max v(done) from=$&t_release_plus to=$&t_check_plus
-meas tran done_peak_minus max v(done) from=$&t_release_minus to=$&t_check_minus
+meas tran done_peak max v(done) from=$&t_release to=$&t_check > /dev/null
+meas tran done_peak_plus max v(done) from=$&t_release_plus to=$&t_check_plus > /dev/null
+meas tran done_peak_minus max v(done) from=$&t_release_minus to=$&t_check_minus > /dev/null
 if (done_peak lt vth) + (done_peak_plus lt vth) + (done_peak_minus lt vth)
   echo "Error: done was not asserted by a deadline"
   quit 1
 end
 
 * cycles from reset release to done
-meas tran released when v(rst_n)=vth rise=1 from=$&t_untrimmed
-meas tran finished when v(done)=vth rise=1 from=$&t_release
+meas tran released when v(rst_n)=vth rise=1 from=$&t_untrimmed > /dev/null
+meas tran finished when v(done)=vth rise=1 from=$&t_release > /dev/null
 let cycles = ceil((finished - released) / t_clk - 1e-3)
 
 * filtered residual at each comparator decision of the plain calibration
@@ -35,8 +35,8 @@ let cycles = ceil((finished - released) / t_clk - 1e-3)
 let edge = 1
 while edge le cycles
   unlet edge_time edge_residual
-  meas tran edge_time when v(clk)=vth rise=$&edge from=$&released
-  meas tran edge_residual find residual at=$&edge_time
+  meas tran edge_time when v(clk)=vth rise=$&edge from=$&released > /dev/null
+  meas tran edge_residual find residual at=$&edge_time > /dev/null
   let residual_uv = edge_residual * 1e6
   echo "decision $&edge: residual $&residual_uv uV"
   let edge = edge + 1
@@ -44,7 +44,7 @@ end
 
 * trimmed offset after done
 let t_trimmed = finished + 100n
-meas tran trimmed avg out_diff from=$&t_trimmed to=$&t_check
+meas tran trimmed avg out_diff from=$&t_trimmed to=$&t_check > /dev/null
 let offset_mv = abs(trimmed) * 1e3
 
 * codes at each deadline
@@ -52,9 +52,9 @@ let code = 0
 let code_plus = 0
 let code_minus = 0
 foreach bit 0 1 2 3 4 5
-  meas tran level_$bit find v(d$bit) at=$&t_check
-  meas tran level_plus_$bit find v(d$bit) at=$&t_check_plus
-  meas tran level_minus_$bit find v(d$bit) at=$&t_check_minus
+  meas tran level_$bit find v(d$bit) at=$&t_check > /dev/null
+  meas tran level_plus_$bit find v(d$bit) at=$&t_check_plus > /dev/null
+  meas tran level_minus_$bit find v(d$bit) at=$&t_check_minus > /dev/null
   let code = code + (level_$bit gt vth) * 2^$bit
   let code_plus = code_plus + (level_plus_$bit gt vth) * 2^$bit
   let code_minus = code_minus + (level_minus_$bit gt vth) * 2^$bit

@@ -20,10 +20,10 @@ let loop_sig_db = db(loop_sig)
 let loop_rep_db = db(loop_rep)
 let loop_sig_phase = cph(loop_sig) * 180 / pi
 let loop_rep_phase = cph(loop_rep) * 180 / pi
-meas ac unity_sig when loop_sig_db=0 fall=1
-meas ac unity_rep when loop_rep_db=0 fall=1
-meas ac phase_sig find loop_sig_phase at=unity_sig
-meas ac phase_rep find loop_rep_phase at=unity_rep
+meas ac unity_sig when loop_sig_db=0 fall=1 > /dev/null
+meas ac unity_rep when loop_rep_db=0 fall=1 > /dev/null
+meas ac phase_sig find loop_sig_phase at=unity_sig > /dev/null
+meas ac phase_rep find loop_rep_phase at=unity_rep > /dev/null
 let margin_sig = 180 + phase_sig
 let margin_rep = 180 + phase_rep
 let phase_margin_deg = margin_sig
