@@ -44,7 +44,8 @@ such, and its item stands in ``signoff/pending``.
      - Q3 is Nx = 10, Rls/Rsink = 0.25 and Rf = 1.3 kΩ. The loop gain at slow
        and 0 C is 9.4, below the plan's 12, but the input pole moved up with
        the smaller Rf. At the output, slow gives 1195, 1138 and 1030 MHz at
-       0, 27 and 85 C with at most 0.1 dB of peaking.
+       0, 27 and 85 C with at most 0.1 dB of peaking
+       (``signoff sim signoff/frontend.toml ac --corner slow``).
      - The ac rows at every corner at 0, 27 and 85 C in
        ``signoff run signoff/frontend.toml``.
    * - R4
