@@ -35,6 +35,12 @@ No Q1 candidate under the noise aim
    terms alone. The simulated core is 9% above them, so the allowance was
    generous.
 
+Replica input not reachable
+   The top level must join rep_fb to the replica input, and the stability
+   bench must break the replica loop there, but the planned port list of
+   tia_core had no replica input. tia_core carries it as the port rep_in,
+   after fb.
+
 Operating point stalls
    The self-heating HBT model returns NaN on the first Newton step from zero.
    Every bench that holds the core starts from node sets near the bias point

@@ -22,7 +22,36 @@ centred signal.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/frontend.toml` in `.ci/run` on a clean clone
+of commit f27c55e, on the schematic with estimated wire loads, at the corners
+tt (2.5 V, 27 C), slow (ss, 2.375 V, 0 C) and fast (ff, 2.625 V, 85 C), with
+the ac, noise and stability rows also at 0, 27 and 85 C at each corner and
+the offset rows over five mismatch samples a corner. No layout is drawn yet,
+so no figure comes from extraction. The rows that are not measured stand in
+`signoff/pending`, with every part not built yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| TIA core transimpedance at 10 MHz | at least 60 | 62.479 | dBohm | fast temp=0 | 62.479 | 66.703 | met on the schematic |
+| -3 dB bandwidth at the output | at least 900 | 1030 | MHz | slow temp=85 | 1030 | 1982 | met on the schematic |
+| passband peaking at the output | at most 1 | 0.13334 | dB | fast temp=0 | 0.044732 | 0.13334 | met on the schematic |
+| input-referred noise, 1 MHz to 1 GHz | at most 300 | 218.23 | nA | slow temp=85 | 197.02 | 218.23 | met on the schematic |
+| input-referred noise, 1 MHz to 1 GHz (stretch) | at most 250 | 218.23 | nA | slow temp=85 | 197.02 | 218.23 | met on the schematic (stretch) |
+| output offset after trim, magnitude | at most 8 | 2.8402 | mV | slow sample 2 | 0.34491 | 2.8402 | met on the schematic |
+| output offset before trim, magnitude | no limit | 2.2732 | mV | tt sample 1 | 1.4541 | 16.072 | measured on the schematic (stretch) |
+| clock cycles from reset release to done | at most 100 | 79 | cycles | tt sample 1 | 79 | 79 | met on the schematic |
+| largest npn13G2 collector-emitter voltage | at most 1.5 | 1.4625 | V | fast | 1.084 | 1.4625 | met on the schematic |
+| supply power, both supplies and the bias currents | at most 40 | 33.231 | mW | tt | 33.231 | 33.231 | met on the schematic |
+| whole circuit: calibration, repeated reset and data, typical corner | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| whole circuit: calibration, repeated reset and data | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| TIA loop phase margin | at least 45 | 80.379 | deg | fast temp=0 | 80.379 | 87.354 | met on the schematic |
+| model against transistors, integrated input noise | at most 1.5 |  | dB |  |  |  | not measured |
+| self-checking bench of the calibration logic | at most 0 |  | failures |  |  |  | not measured |
+| outputs unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing violations after detailed route | at most 0 |  | violations |  |  |  | not measured |
+| injected offsets of +20 and -20 mV whose code lands more than one code from the expected one | at most 0 | 0 | cases | tt sample 1 | 0 | 0 | met on the schematic |
 
 ## Use
 
