@@ -2,7 +2,14 @@ Design notes
 ============
 
 Each entry records a failure met while designing, with its cause and the fix
-that is now in the design.
+that is now in the design. The figures of a failed version come from the block
+benches of ``signoff/crossings.toml`` (``signoff sim signoff/crossings.toml
+BENCH --corner CORNER``) or, for the whole circuit, from ``signoff sim
+signoff/frontend.toml BENCH --corner tt``, run on the design as it stood then.
+Those versions are not kept, so the figures cannot be run again from this
+tree. The timing of the calibration run was taken with ``signoff sim
+signoff/frontend.toml cal --corner tt --samples 2 -j 2`` (two runs in 2 min
+42 s).
 
 TIA core
 --------

@@ -112,7 +112,8 @@ such, and its item stands in ``signoff/pending``.
        follower's Vce with 100 µA came to 1.58 V, a crossing that no corner
        held.
      - high
-     - Rf 1.3 kΩ and Rcf/Rsink 0.9, sized at that crossing (1.449 V).
+     - Rf 1.3 kΩ and Rcf/Rsink 0.9, sized at that crossing (1.449 V at 85 C,
+       ``signoff run signoff/crossings.toml`` in ``.ci/run``).
      - Row ``tia_vce`` of ``signoff/crossings.toml`` at fast_rhigh.
    * - S2
      - The likeliest code boundary, 31/32, was decided by one noisy comparison,

@@ -15,7 +15,7 @@ Rreset reset_source rst_n 50
 * known offsets of +inject_codes and -inject_codes codes
 * A code moves one DAC unit (ib_dac) from one output to the other, so a current of
 * inject_codes units into one output and out of the other needs exactly that many codes.
-.param inject = {inject_codes * 6.5u}
+.param inject = {inject_codes * dac_unit}
 Iplus_in vcc outp pwl(0 0 {t_reset_plus} 0 {t_reset_plus + 1n} {inject} {t_reset_minus} {inject} {t_reset_minus + 1n} 0)
 Iplus_out outn 0 pwl(0 0 {t_reset_plus} 0 {t_reset_plus + 1n} {inject} {t_reset_minus} {inject} {t_reset_minus + 1n} 0)
 Iminus_in vcc outn pwl(0 0 {t_reset_minus} 0 {t_reset_minus + 1n} {inject})

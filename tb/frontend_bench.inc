@@ -9,8 +9,9 @@ Rseries pd_inner in 20
 Idark vcc pd_inner 100n
 
 * bias currents drawn from VCC
+.param dac_unit = 6.5u
 Ibias_cas vcc ib_cas 100u
-Ibias_dac vcc ib_dac 6.5u
+Ibias_dac vcc ib_dac {dac_unit}
 
 * next stage's input on each output
 Cload_p outp 0 100f

@@ -8,13 +8,13 @@ takes a process of its own before the transient.
 """
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
+from ngspice_run import failed, figures, write_spiceinit
+
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def inline(path):
@@ -47,28 +47,15 @@ def simulate(folder, name, text):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*Error", output, re.M):
+    if failed(result.returncode, output):
         sys.stdout.write(output)
         raise SystemExit(f"frontend_run: {deck.name} failed, see {name}.log")
     return output
 
 
-def figures(output):
-    """Return the figures that a deck printed, the last value of each name."""
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    osdi = sorted((Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not osdi:
-        raise SystemExit("frontend_run: no OSDI models in the PDK")
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in osdi))
+    write_spiceinit(folder)
 
     noise = figures(simulate(folder, "noise", compose("tb/noise.sp", {})))
     if "inoise_na" not in noise:

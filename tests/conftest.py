@@ -9,7 +9,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+sys.path.insert(0, str(ROOT / "tb"))
+
+from ngspice_run import failed, figures, write_spiceinit  # noqa: E402
 KIT_CORNER = [
     ".lib {models}/cornerMOSlv.lib mos_tt",
     ".lib {models}/cornerMOShv.lib mos_tt",
@@ -25,15 +27,11 @@ class Run:
     def __init__(self, returncode, output):
         self.returncode = returncode
         self.output = output
-        self.figures = {}
-        for line in output.splitlines():
-            match = FIGURE.match(line)
-            if match:
-                self.figures[match.group(1)] = float(match.group(2))
+        self.figures = figures(output)
 
     @property
     def failed(self):
-        return self.returncode != 0 or re.search(r"^\s*Error", self.output, re.M) is not None
+        return failed(self.returncode, self.output)
 
 
 def _set_params(text, params):
@@ -54,10 +52,10 @@ def run_deck(name, tmp_path, params=None, kit=False):
         header = [line.format(models=pdk / "models") for line in KIT_CORNER]
         title, body = text.split("\n", 1)
         text = "\n".join([title] + header + [body])
-        osdi = sorted((pdk / "osdi").glob("*.osdi"))
-        if not osdi:
-            pytest.fail(f"no OSDI models under {pdk}")
-        (tmp_path / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in osdi))
+        try:
+            write_spiceinit(tmp_path)
+        except RuntimeError as error:
+            pytest.fail(str(error))
     deck = tmp_path / Path(name).name
     deck.write_text(text)
     print(f"running {name} {params or ''}", file=sys.stderr)
