@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had only the
-requirements and the plan, and who worked concrete cases through it. A second
+requirements and the plan, and who worked concrete cases through it by hand
+calculation from the kit's model files, so the figures of each failing case are
+theirs, not a simulation's. A second
 review of the plan added cases S1 to S3. Each finding below gives the failing
 case, its severity, the fix in the design (or the reason for none), and the
 test or run that covers it. A covering part that is not built yet is named as
