@@ -154,15 +154,19 @@ DC levels
 
 The block bench prints the levels that the post-amplifier sees. At 100 µA the
 photocurrent flows through Rf into F, so ``tia_out`` falls by about
-Iph Rf (1 + Rls/Rsink).
+Iph Rf (1 + Rls/Rsink). The table gives each corner at its own temperature
+(27 C at tt, 0 C at slow, 85 C at fast and fast_rhigh), from ``signoff sim
+signoff/crossings.toml tia_core --corner slow,fast,fast_rhigh`` and ``--corner
+tt --at temp=27`` on the extracted core of commit d68e6a4. The extraction
+adds only capacitance, so these levels equal the schematic's.
 
 ==========  ========  ================  =====================
 Corner      ``vcas``  ``tia_out`` dark  ``tia_out`` at 100 µA
 ==========  ========  ================  =====================
 tt          1.695 V   1.026 V           0.858 V
-slow        1.773 V   1.053 V           0.881 V
+slow        1.772 V   1.053 V           0.882 V
 fast        1.557 V   0.962 V           0.790 V
-fast_rhigh  1.613 V   0.949 V           0.721 V
+fast_rhigh  1.612 V   0.949 V           0.722 V
 ==========  ========  ================  =====================
 
 Block bench

@@ -220,8 +220,10 @@ Convergence sweep
 ``make robustness`` runs cal with ten mismatch samples and frontend once at
 each of the corners tt, slow and fast and the crossings slow_hot (ss,
 2.375 V, 85 C, res, cap and hbt wcs, VDDD 1.08 V) and fast_low (ff, 2.375 V,
-85 C, bcs, VDDD 1.08 V). It is not part of CI and takes about 50 minutes on
-3 cores (about 45 minutes with ``-j 6`` on the extracted core). The crossings are corners of ``tb/robustness.toml`` alone, which
+85 C, bcs, VDDD 1.08 V). It is not part of CI. On the schematic it took
+about 50 minutes at its default of three runs at a time, and on the extracted
+core about 45 minutes with ``python3 tb/robustness.py -j 6`` (attempt 2
+below). The crossings are corners of ``tb/robustness.toml`` alone, which
 includes ``signoff/frontend.toml``, so no CI configuration runs its rows
 there. The target calls::
 
@@ -282,7 +284,8 @@ sweep again without running anything.
 Attempt 0 was run as ``signoff sim tb/robustness.toml cal --corner fast_low
 --samples 10 -j 3`` and the same at slow_hot. The six runs of attempt 1 were
 copies of the voided runs' decks with the two changes, run by ``ngspice -b``.
-No run was voided after attempt 1, so no run stands in ``signoff/pending``.
+No run was voided after attempt 1 on the schematic or after attempt 2 on the
+extraction, so no run stands in ``signoff/pending``.
 
 Between attempts 0 and 1 on the extraction, copies of the voided decks were
 run by ``ngspice -b``. A maximum step of 0.5 ns, 0.7 ns or 0.8 ns, reltol
@@ -298,8 +301,8 @@ do not move, which points to a numerical failure at Q2 rather than a circuit
 one.
 
 On the schematic, the longest cal run of the sweep took 155 s and the
-longest frontend run 161 s, three at a time on 3 cores. Every calibration took 79 cycles with
-no polarity error, the trimmed offset was at most 3.24 mV (fast, sample 6),
+longest frontend run 161 s, three at a time on 3 cores. Every calibration
+took 79 cycles with no polarity error, the trimmed offset was at most 3.24 mV (fast, sample 6),
 and frontend counted no error at any of the five corners. Note that
 ``--corner`` judges every row at every listed corner, so the sweep also shows
 42.7 mW of supply power at fast, where the power row does not apply,

@@ -29,7 +29,7 @@ Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 vcc vddd 0 ib_cas ib_dac frontend
 .control
 set num_threads=1
 * A 0.5 ns maximum step, because with 1 ns some calibrations on the extracted core stopped
-* with 'timestep too small' at a cascode a few ns after a clock edge.
+* with 'timestep too small' at an npn13G2 (mostly the signal cascode) a few ns after a clock edge.
 tran 1n $&t_stop 0 0.5n
 let residual = v(xfe.sense_p) - v(xfe.sense_n)
 .endc

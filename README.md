@@ -83,7 +83,7 @@ with it.
 | `make test` | the same set-up and build, then the unit tests of the measurement code and `signoff run` on every configuration in `signoff/` |
 | `make unit` | the set-up, the build, the core's extraction (`signoff extract`, whose net names the benches use) and the unit tests |
 | `make gds` | draws the TIA core into `build/gds/tia_core.gds` (part of `make`); `make plot` also redraws `doc/tia_core_layout.png` |
-| `make robustness` | the convergence sweep, outside CI: cal (ten samples) and frontend at tt, slow, fast and two crossings, listing the runs that the simulator voided (about 75 minutes at its default of three runs at a time; `tb/robustness.py -j 6` takes about 45) |
+| `make robustness` | the convergence sweep, outside CI: cal (ten samples) and frontend at tt, slow, fast and two crossings, listing the runs that the simulator voided (about 45 minutes on the extracted core with `python3 tb/robustness.py -j 6`, the run recorded in `doc/design_notes.rst`) |
 | `make clean` | removes `build/`, the environment included |
 
 `.ci/run` installs the system packages that these commands need (make,
