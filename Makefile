@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all deps tools build gds plot extract run test unit signoff tables robustness clean
+.PHONY: all deps tools build gds plot extract run logic test unit signoff tables robustness clean
 .DELETE_ON_ERROR:
 
 all: deps build run
@@ -56,6 +56,10 @@ extract: gds
 # whole circuit at the typical corner
 run: build
 	$(SIGNOFF) sim signoff/frontend.toml frontend --corner tt
+
+# calibration logic benches in Icarus, into build/logic
+logic: tools
+	python3 tb/logic_run.py
 
 unit: deps build extract
 	$(PYTHON) -m pytest -q tests

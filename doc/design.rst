@@ -427,3 +427,126 @@ extracted wiring capacitance, of which about 504 fF sits on the rsil bodies
 (``signoff run signoff/tia_core.toml`` in the same CI run). The untrimmed
 offset, a stretch row, reached 23.8 mV over the fifteen samples on the
 extraction, against 16.1 mV on the schematic before.
+
+Calibration logic
+-----------------
+
+The search (``trim_sar`` in ``rtl/trim_sar.sv``) runs on VDDD from the 20 MHz
+calibration clock. Reset is asserted asynchronously and released through two
+flip-flops, and every reset starts from code 32 with no state kept. The
+comparator latches its decision on a rising edge and the logic reads it on the
+next one, so a decision that the logic uses is always one edge old.
+
+=======  =========  ===========================================================
+Port     Direction  Use
+=======  =========  ===========================================================
+clk      input      calibration clock, 20 MHz
+rst_n    input      reset, active low, asynchronous assert
+cmp      input      comparator decision, 1 when OUTP is above OUTN
+code     output     trim code d5 .. d0 to the DAC, 32 in reset
+done     output     high from the end of the search until the next reset
+=======  =========  ===========================================================
+
+======================================  ======
+Step                                    Cycles
+======================================  ======
+reset release through the synchroniser  2
+settling at code 32                     4
+six bits of 12 cycles each              72
+DONE                                    1
+total, from reset release to DONE       79
+======================================  ======
+
+A bit's window sets the trial bit, waits 5 cycles, and then keeps or clears it
+on the majority of 7 consecutive decisions.
+
+Logic testbench
+~~~~~~~~~~~~~~~
+
+``tb/logic/trim_sar_tb.sv`` runs the search in Icarus around a model of the
+analog path and checks every result itself. The model gives the offset as the
+DAC code at which OUTP − OUTN crosses zero, adds the comparator's own offset,
+filters the code with the filter's time constant at slow, and adds Gaussian
+noise to every decision. The comparator model reads the code on a rising edge
+and hands its decision to the logic on the next edge. The clock has clean
+edges, and an unknown clock level counts as a failure, because a clock through
+x would step every register twice.
+
+=================  ====================================================================
+Model item         Value
+=================  ====================================================================
+clock              50 ns period, starts at 0, never x
+filter             first order, τ = 20 ns, updated once a period
+comparator offset  Gaussian, σ = 0.5 code (1 mV), cut at ±1.5 codes, one draw a search
+decision noise     Gaussian, σ = 0.15 code, cut at ±0.45 code, one draw a decision
+seed               20240611 for ``$dist_normal`` and ``$random``
+=================  ====================================================================
+
+The expected code is that of a noise-free search of the model, which keeps a
+trial bit while the trial code is below the flip point (offset plus
+comparator offset). Noise can turn a decision only when the trial code lies
+within half a code of the flip point, because it is cut at 0.45 code and the
+filter residual five cycles after a step is below 0.001 code. A search is
+therefore accepted when its code lies between the noise-free codes of the flip
+point moved half a code down and up. These are two neighbouring codes, one of
+them the noise-free code, so "within one code" means the noise-free code or
+its neighbour on the side of the flip point. Where the flip point lies exactly
+half a code from a code, noise can turn no decision and only the noise-free
+code is accepted.
+
+=====================================  ========  ==================================================
+Case                                   Searches  Checked
+=====================================  ========  ==================================================
+offset sweep, −4 to 67.75 codes        288       code within one code, DONE after 79 cycles, code
+                                                 32 until the first bit is decided, code and DONE
+                                                 held for 10 cycles, code 32 and DONE low at once
+                                                 when reset is asserted
+reset after each of cycles 1 to 78     78        the next search, from a new offset, as above
+1, 2 or 3 wrong decisions in every 7   441       exactly the noise-free code, for every pattern at
+                                                 flip points 0.5, 10.5, 21.5, 31.5, 32.5, 47.5 and
+                                                 63.5
+4 wrong decisions in every 7           245       exactly the code of a search with every decision
+                                                 turned, so a wrong majority turns every bit
+=====================================  ========  ==================================================
+
+A pattern of wrong decisions repeats every seven decisions, so any seven
+consecutive decisions hold exactly as many wrong ones as the pattern,
+whatever the phase of the search. The figure ``failures`` counts every failed
+check, with one line a failure in the log.
+
+Reset test
+~~~~~~~~~~
+
+``tb/logic/trim_sar_reset_tb.sv`` holds rst_n low while clk passes through 0,
+1, x and z and cmp through x and z, then sets clk to 0 and cmp to a known
+level, starts a clean clock and releases rst_n between clock edges. This is
+done three times: from power-up with every input unknown, after a finished
+search, and in the middle of a search. After each release, code and done are
+sampled 1 ns after the release and at each of the next 100 falling clock
+edges, which lie half a period from the edges that move them and cover DONE
+at cycle 79. The figure ``unknown_outputs`` counts an output once for every
+sample at which it has any x or z bit, over 303 samples of the two outputs.
+The test stops with an error if it takes any other number of samples.
+
+Running the benches
+~~~~~~~~~~~~~~~~~~~
+
+``tb/logic_run.py`` compiles ``rtl/trim_sar.sv`` with each testbench,
+runs it, and prints ``failures`` and ``unknown_outputs``. It exits non-zero
+when a testbench fails to compile, stops with an error, or prints its figure
+other than once as a whole number. It compiles from ``rtl/`` on every run,
+never from ``build/rtl``, so the planted fault ``trial_bit_level`` (the bit
+decision's arms swapped) reaches it. You can run it with ``make logic`` or
+``signoff sim signoff/frontend.toml logic``. It takes about 2 s.
+
+The figures below come from ``signoff sim signoff/frontend.toml logic`` in
+this tree, and in a copy with ``tests/faults/trial_bit_level.patch`` applied
+(``patch -p1``). The fault also failed ``logic_bench`` with 1052 failures in
+the planted run of ``signoff run signoff/frontend.toml --only faults``.
+
+===========  ===============  =====  ====  ==========
+Row          Figure           Limit  Tree  With fault
+===========  ===============  =====  ====  ==========
+logic_bench  failures         0      0     1052
+logic_reset  unknown_outputs  0      0     0
+===========  ===============  =====  ====  ==========

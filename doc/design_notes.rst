@@ -353,3 +353,15 @@ Vectors lost between analyses
    Vectors made with ``let`` belong to the current plot and vanish when the
    next analysis starts one. Running maxima across operating points are kept
    in control variables.
+
+Keywords as names in the logic testbench
+   Icarus stopped the first compile of ``tb/logic/trim_sar_tb.sv`` with
+   syntax errors at task arguments and local variables named ``context`` and
+   ``before``, which are SystemVerilog keywords. They became ``case_name`` and
+   ``earlier_failures``.
+
+Last reset cut after DONE
+   The case that cuts a search with reset waited one edge more than its count
+   before asserting reset, so the cut meant for cycle 78 came after DONE and
+   no cut fell on cycle 1. The wait is now one edge shorter, and every cut
+   lands on cycles 1 to 78 while DONE is low.

@@ -44,8 +44,10 @@ that is not built yet is named as such, and its item stands in
      - medium
      - Every adc bridge has in_low = in_high = vddd/2 (``tb/cosim.sp``).
      - ``frontend.errors`` counts a cycle count other than 79 (a wrong count is
-       a case in ``tests/test_measure.py``). The logic's own bench with a clock
-       through x is not built yet.
+       a case in ``tests/test_measure.py``). The logic bench
+       (``logic_bench``) also counts a DONE after any other number of cycles,
+       but with clean clock edges, so the bridge thresholds stay with the
+       frontend bench (R14).
    * - R3
      - The loop gain carries the level-shift divider and rπ/(rπ + Rf), so at
        slow, 0 C and 2.375 V the plan's output bandwidth was 0.74 to 0.86 GHz.
@@ -97,7 +99,9 @@ that is not built yet is named as such, and its item stands in
      - medium
      - A majority of 7 decisions on every bit (S2), and seeded noise at the
        input, the filter and the comparator in the frontend bench.
-     - ``frontend.errors`` counts a second reset with another code. The
+     - ``frontend.errors`` counts a second reset with another code.
+       ``logic_bench`` checks that 1 to 3 wrong decisions of 7 never change a
+       bit, and that bounded noise moves the code by at most one code. The
        remaining probability from the model is not stated yet, because the
        model is not built.
    * - R9
@@ -201,8 +205,9 @@ that is not built yet is named as such, and its item stands in
      - The logic bench has clean clock edges and puts x on cmp and the inputs
        during reset only. The adc threshold case stays with the frontend's
        cycle count.
-     - ``logic_bench`` and ``logic_reset`` (next step), and
-       ``frontend.errors``.
+     - ``logic_bench``, which counts any unknown level on its clock as a
+       failure and a DONE after any other number than 79 cycles,
+       ``logic_reset``, and ``frontend.errors``.
    * - R15
      - The VBIC model's gx holds only the intrinsic base resistance, so 1/gx
        is about a quarter below rb (about 9 Ω against 12 Ω for an Nx = 10

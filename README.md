@@ -82,6 +82,7 @@ with it.
 | `make` | checks the tools and the PDK, sets up `build/venv`, builds the co-simulated logic, draws the TIA core into `build/gds`, and runs the whole circuit at the typical corner, printing its figures |
 | `make test` | the same set-up and build, then the unit tests of the measurement code and `signoff run` on every configuration in `signoff/` |
 | `make unit` | the set-up, the build, the core's extraction (`signoff extract`, whose net names the benches use) and the unit tests |
+| `make logic` | the calibration logic's own testbench and its reset test in Icarus, compiled from `rtl/`, printing `failures` and `unknown_outputs` (logs in `build/logic`) |
 | `make gds` | draws the TIA core into `build/gds/tia_core.gds` (part of `make`); `make plot` also redraws `doc/tia_core_layout.png` |
 | `make robustness` | the convergence sweep, outside CI: cal (ten samples) and frontend at tt, slow, fast and two crossings, listing the runs that the simulator voided (about 45 minutes on the extracted core with `python3 tb/robustness.py -j 6`, the run recorded in `doc/design_notes.rst`) |
 | `make clean` | removes `build/`, the environment included |
@@ -116,7 +117,7 @@ reset starts from code 32, and the search takes 79 cycles.
 | --- | --- |
 | spice/ | one subcircuit a file, with the reason for each size beside its device |
 | rtl/ | the search logic and its co-simulation wrapper |
-| tb/ | ngspice benches, their measurement includes, the co-simulation include and the block benches |
+| tb/ | ngspice benches, their measurement includes, the co-simulation include, the block benches, and the logic testbenches under tb/logic/ with their runner |
 | design/ | the npn13G2 and sg13_hv tables, the script that chose Q1 and the one that sets the rsil unit lengths |
 | layout/ | the KLayout script that draws the TIA core, and the one that draws its picture |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
