@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all deps tools build gds plot extract run test unit signoff tables robustness clean
+.PHONY: all deps tools build gds plot extract run test unit signoff tables robustness flow clean
 .DELETE_ON_ERROR:
 
 all: deps build run
@@ -74,6 +74,10 @@ tables: | $(VENV)/ready
 # convergence sweep of cal and frontend at the corners and two crossings, outside CI
 robustness: deps build
 	$(PYTHON) tb/robustness.py
+
+# logic through the stock OpenROAD flow, outside signoff, in build/flow
+flow:
+	python3 flow/run_flow.py
 
 clean:
 	rm -rf build

@@ -427,3 +427,88 @@ extracted wiring capacitance, of which about 504 fF sits on the rsil bodies
 (``signoff run signoff/tia_core.toml`` in the same CI run). The untrimmed
 offset, a stretch row, reached 23.8 mV over the fifteen samples on the
 extraction, against 16.1 mV on the schematic before.
+
+Logic flow
+----------
+
+The search logic ``trim_sar`` (``rtl/trim_sar.sv``) goes through the stock
+OpenROAD-flow-scripts flow on the ihp-sg13g2 platform, from synthesis to a
+routed, filled layout. The routed logic is not part of the drawn analog core,
+and its GDS stays in the work folder. The flow is set up by these files:
+
+=====================  =============================================================
+File                   Content
+=====================  =============================================================
+flow/config.mk         design, corners, floorplan, clock tree, repair and seed
+flow/trim_sar.sdc      clock, port delays, loads and the 5% derate
+flow/make_tracks.tcl   routing tracks on the cell grid (0.48 µm by 0.42 µm)
+flow/fastroute.tcl     global routing layers Metal2 to Metal5, adjustment 0.3
+flow/corner_slack.tcl  worst setup and hold slack of each corner, after extraction
+flow/run_flow.py       runs the flow stage by stage and prints the figures
+=====================  =============================================================
+
+``make flow`` runs it in ``build/flow``, and ``signoff sim
+signoff/frontend.toml flow`` runs the bench ``flow`` in the run folder. Each
+run starts from an empty work folder with the detailed router's seed fixed
+(``OR_SEED = 1``) and three threads, and takes about 70 s. No file of the
+flow or the PDK is changed. The script fails, and prints no figure, when a
+stage fails or when a metric, a report or the derate in the final constraints
+is missing or cannot be read.
+
+Every step is timed at two corners of the kit's sg13g2_stdcell library, slow
+(1.08 V, 125 C) and fast (1.32 V, −40 C). They cover VDDD from 1.08 V to
+1.32 V and the temperature range of 0 to 85 C. Synthesis maps to the typical
+library. Hold is repaired with a margin of 0.1 ns.
+
+Constraints
+~~~~~~~~~~~
+
+The constraints follow the analog surroundings of the logic. The clock comes
+from the bench, and the comparator is clocked by the same edge on which the
+logic reads the previous decision. The code lines drive the kit buffers
+(sg13g2_buf_1) ahead of the DAC, whose current is used no earlier than five
+cycles after a trial bit changes.
+
+============  ===================================================================
+Port          Constraint
+============  ===================================================================
+clk           50 ns period (20 MHz), 1 ns input transition, uncertainty 0.2 ns setup and 0.05 ns hold
+cmp           driven by sg13g2_inv_1, input delay 0.2 ns to 25 ns
+rst_n         1 ns input transition, at most 10 ns to every register, no removal check
+code[5:0]     10 fF load, output delay 0 to 25 ns
+done          10 fF load, output delay 0 to 25 ns
+all paths     timing derate 0.95 early and 1.05 late, on cells and nets
+============  ===================================================================
+
+RST_N is released on no particular edge. The release is synchronised in two
+flip-flops, and every other register holds its reset value until the
+synchroniser's output rises, so the reset net needs a bound on its delay
+rather than a clocked input delay.
+
+Results
+~~~~~~~
+
+The figures below come from ``signoff sim signoff/frontend.toml flow -j 3``
+and from ``make flow``, which gave the same figures. The slack is read after
+the final extraction, at each corner with the 5% derate. The violation count
+is that of the detailed router after its last iteration.
+
+==============================  ======================================
+Figure                          Value
+==============================  ======================================
+standard cells (without fill)   128, of which 25 flip-flops
+cell area                       2249.9 µm²
+core area                       6515.5 µm²
+die                             117.5 µm × 117.5 µm
+setup slack, slow               8.5623 ns
+setup slack, fast               9.4041 ns
+hold slack, slow                0.3775 ns
+hold slack, fast                0.1265 ns
+routing violations              0
+==============================  ======================================
+
+The worst setup path is the reset bound of 10 ns (the reset buffer tree at
+the slow corner), and the clocked paths have 23.6 ns of setup slack. After
+the clock tree was built, the flow found four endpoints short of hold with its
+0.1 ns margin and inserted two hold buffers. The worst hold path is a
+register's own feedback loop at the fast corner.

@@ -353,3 +353,22 @@ Vectors lost between analyses
    Vectors made with ``let`` belong to the current plot and vanish when the
    next analysis starts one. Running maxima across operating points are kept
    in control variables.
+
+Logic flow
+----------
+
+The failures below were met with ``python3 flow/run_flow.py`` and with
+OpenROAD run by hand on the routed result in ``build/flow``.
+
+Corner slack missing from the metrics
+   With two corners, the flow's final metrics (``6_report.json``) hold only
+   the worst slack over both (``finish__timing__setup__ws``), so the first
+   version of the script stopped on a missing key for each corner. The flow
+   now sources ``flow/corner_slack.tcl`` after its final report, which writes
+   the worst setup and hold slack of each corner to ``6_corner_slack.rpt``.
+   The script takes the worst of these and of the flow's own figure.
+
+Corner option refused by OpenSTA
+   ``report_worst_slack -corner slow`` stopped with STA-0562, because the
+   OpenSTA in this OpenROAD names its corners scenes. The corner report uses
+   ``find_timing_paths -scenes``.

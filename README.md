@@ -66,7 +66,8 @@ the layout.
 ## Use
 
 You need the tools of this machine image: ngspice 45 with its Icarus
-co-simulation library, Icarus Verilog, KLayout, Python 3 with its venv module
+co-simulation library, Icarus Verilog, KLayout, OpenROAD-flow-scripts under
+`$FLOW_HOME` with its OpenROAD and Yosys, Python 3 with its venv module
 (python3-venv), the IHP SG13G2 PDK under `$PDK_ROOT` (`/opt/pdk` when it is
 not set), and `signoff`, the sign-off command that this project is judged by.
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
@@ -84,6 +85,7 @@ with it.
 | `make unit` | the set-up, the build, the core's extraction (`signoff extract`, whose net names the benches use) and the unit tests |
 | `make gds` | draws the TIA core into `build/gds/tia_core.gds` (part of `make`); `make plot` also redraws `doc/tia_core_layout.png` |
 | `make robustness` | the convergence sweep, outside CI: cal (ten samples) and frontend at tt, slow, fast and two crossings, listing the runs that the simulator voided (about 45 minutes on the extracted core with `python3 tb/robustness.py -j 6`, the run recorded in `doc/design_notes.rst`) |
+| `make flow` | runs the logic through the stock OpenROAD flow in `build/flow` at the slow and fast corners with a 5% derate, and prints the worst setup and hold slack and the routing violations (about 70 s); `make test` runs the same script as the `flow` bench of `signoff/frontend.toml` |
 | `make clean` | removes `build/`, the environment included |
 
 `.ci/run` installs the system packages that these commands need (make,
@@ -119,6 +121,7 @@ reset starts from code 32, and the search takes 79 cycles.
 | tb/ | ngspice benches, their measurement includes, the co-simulation include and the block benches |
 | design/ | the npn13G2 and sg13_hv tables, the script that chose Q1 and the one that sets the rsil unit lengths |
 | layout/ | the KLayout script that draws the TIA core, and the one that draws its picture |
+| flow/ | the OpenROAD-flow-scripts configuration, constraints and script of the logic |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design description, design review table and design notes |
 | tests/ | tests of the measurement code on circuits with known answers, and planted faults under tests/faults/ |
