@@ -365,3 +365,22 @@ Last reset cut after DONE
    before asserting reset, so the cut meant for cycle 78 came after DONE and
    no cut fell on cycle 1. The wait is now one edge shorter, and every cut
    lands on cycles 1 to 78 while DONE is low.
+
+Logic flow
+----------
+
+The failures below were met with ``python3 flow/run_flow.py`` and with
+OpenROAD run by hand on the routed result in ``build/flow``.
+
+Corner slack missing from the metrics
+   With two corners, the flow's final metrics (``6_report.json``) hold only
+   the worst slack over both (``finish__timing__setup__ws``), so the first
+   version of the script stopped on a missing key for each corner. The flow
+   now sources ``flow/corner_slack.tcl`` after its final report, which writes
+   the worst setup and hold slack of each corner to ``6_corner_slack.rpt``.
+   The script takes the worst of these and of the flow's own figure.
+
+Corner option refused by OpenSTA
+   ``report_worst_slack -corner slow`` stopped with STA-0562, because the
+   OpenSTA in this OpenROAD names its corners scenes. The corner report uses
+   ``find_timing_paths -scenes``.
