@@ -25,8 +25,10 @@ Inoise_input vcc pd_inner dc 0 trrandom(2 0.5n 0 {sigma_input} 0)
 .param sigma_filter = {sqrt(4 * 1.380649e-23 * 300 / 10k / (2 * 0.5n))}
 Inoise_filter_p 0 xfe.sense_p dc 0 trrandom(2 0.5n 0 {sigma_filter} 0)
 Inoise_filter_n 0 xfe.sense_n dc 0 trrandom(2 0.5n 0 {sigma_filter} 0)
-* Comparator: about 0.2 mV rms at its input, one new value each cycle just after the edge.
-.param sigma_comparator = {0.2m / 10k}
+* Comparator: the rms noise at its input that tb/comparator_noise.py estimates from its block,
+* one new value each cycle just after the edge. tb/frontend_run.py sets comparator_noise_v,
+* and the deck fails without it.
+.param sigma_comparator = {comparator_noise_v / 10k}
 Inoise_comparator 0 xfe.sense_p dc 0 trrandom(2 50n 27n {sigma_comparator} 0)
 
 Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 vcc vddd 0 ib_cas ib_dac frontend

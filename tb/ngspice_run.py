@@ -3,8 +3,13 @@
 
 import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
+from npn_probes import read_subcircuits, resolve_nodesets
+
+ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -30,3 +35,45 @@ def figures(output):
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
+
+
+def inline(path):
+    """Return a file's text with its project includes inlined and $ROOT and $PDK_ROOT resolved."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            lines.append(inline(ROOT / words[1][len("$ROOT/"):]))
+            continue
+        lines.append(line.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk")))
+    return "\n".join(lines)
+
+
+def compose(deck, params):
+    """Return the deck with the corner's header, the cells and the given parameters.
+
+    Inner net names of node sets are resolved against the cells that signoff gives,
+    which are flat where a cell is drawn and extracted.
+    """
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    title, body = inline(ROOT / deck).split("\n", 1)
+    subcircuits = read_subcircuits([body, Path(netlist).read_text()])
+    body = resolve_nodesets(body, body, subcircuits)
+    lines = [title, header, f".include {netlist}"]
+    lines += [f".param {name} = {value}" for name, value in params.items()]
+    return "\n".join(lines + [body]), subcircuits
+
+
+def simulate(folder, name, text, label):
+    """Run ngspice on one deck in the bench folder and return its output, or fail."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    print(f"{label}: simulating {deck.name}", file=sys.stderr, flush=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if failed(result.returncode, output):
+        sys.stdout.write(output)
+        raise SystemExit(f"{label}: {deck.name} failed, see {name}.log")
+    return output
