@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all deps tools build gds plot extract run test unit signoff tables robustness clean
+.PHONY: all deps tools build gds plot extract run test unit signoff tables robustness dac-linearity trim-inputs trim-record noise-spectrum clean
 .DELETE_ON_ERROR:
 
 all: deps build run
@@ -74,6 +74,24 @@ tables: | $(VENV)/ready
 # convergence sweep of cal and frontend at the corners and two crossings, outside CI
 robustness: deps build
 	$(PYTHON) tb/robustness.py
+
+# long records of the model, outside CI
+# trim-record takes the untrimmed spread from the cal runs of a signoff run (CAL_RUN).
+CAL_RUN ?= build/signoff/frontend
+
+dac-linearity: deps build
+	$(SIGNOFF) sim model/records.toml dac_linearity --corner tt --samples 10 -j 3
+
+trim-inputs: dac-linearity
+	$(SIGNOFF) sim model/records.toml comparator_offset --corner tt --samples 20 -j 3
+	$(SIGNOFF) sim model/records.toml comparator_noise --corner tt
+
+trim-record: trim-inputs
+	$(PYTHON) model/records.py trim --cal $(CAL_RUN)
+
+noise-spectrum: deps build
+	$(SIGNOFF) sim signoff/frontend.toml model --corner tt
+	$(PYTHON) model/records.py spectrum
 
 clean:
 	rm -rf build

@@ -427,3 +427,119 @@ extracted wiring capacitance, of which about 504 fF sits on the rsil bodies
 (``signoff run signoff/tia_core.toml`` in the same CI run). The untrimmed
 offset, a stretch row, reached 23.8 mV over the fifteen samples on the
 extraction, against 16.1 mV on the schematic before.
+
+Model
+-----
+
+The model in ``model/`` estimates the integrated input noise of the front end
+from its own operating point and the offset left after the trim. The noise
+part is the command bench ``model`` of ``signoff/frontend.toml``
+(``model/bench.py``), which runs at every corner on the same netlists as the
+other benches, the extracted core included.
+
+Noise
+~~~~~
+
+``model/noise.py`` has one function for each source, as a density at the
+photodiode. The four terms of Low-Noise Preamplifier, section 7.4.3, equation
+(7.159) are ``rf_thermal`` (4kT/Rf), ``base_shot`` (2qIc/β), ``rb_thermal``
+(4kT rb (ωC_d)²) and ``collector_shot`` (2qIc (ωC_T/gm)²). The other sources
+are Rc (``collector_load_thermal``), Rls and Rsink (``level_shift_thermal``),
+Q1's emitter resistance (``emitter_thermal``), the photodiode's series
+resistance (``photodiode_series_thermal``) and the post-amplifier
+(``postamp``, its input voltage noise over the simulated transimpedance).
+Because Rf returns to the tap F of Rls and Rsink rather than to the output,
+the Rf term reaches the input scaled by (Rf/(Rf + Rls‖Rsink))², which is why
+the bench prints about 102 nA for each Rf at tt rather than the 113 nA of
+4kT/Rf alone.
+
+The bench composes ``tb/model_op.sp`` with the corner's header and netlist,
+finds Q1 to Q3 and the resistor chains of each TIA by walking the netlist
+from the inputs (so the flat names of the extraction are taken from
+``$SIGNOFF_NETLIST`` at run time), and prints the operating-point values that
+the model needs. gm, β, C_π and C_μ come from each Q1 half. rb is the card's
+rbx scaled by its temperature law (xrb) at the device temperature, plus 1/gx,
+because the VBIC gx holds the intrinsic base resistance alone. Rf, Rls, Rsink
+and Rc are the sums of their simulated rsil segments. Each TIA is modelled
+from its own operating point and the two are added, because the replica's
+noise adds in full. The same bench then runs ``tb/noise.sp`` and prints
+``noise_error_db``, the magnitude of the difference in dB.
+
+===========  ===========  ==========  ===========  ==========  =============
+Corner       Rf (Ω)       Four terms  Model        .noise      Error
+===========  ===========  ==========  ===========  ==========  =============
+tt, 27 C     1300.1       169.7 nA    194.2 nA     202.6 nA    0.37 dB
+slow, 0 C    1353.8       164.1 nA    188.4 nA     198.8 nA    0.47 dB
+fast, 85 C   1326.2       180.3 nA    206.2 nA     213.3 nA    0.30 dB
+===========  ===========  ==========  ===========  ==========  =============
+
+The figures come from ``signoff sim signoff/frontend.toml model --corner
+tt`` and ``--corner slow,fast`` on the extracted core. In density the model
+sits 1 to 2% below the transistors from 3 MHz to 300 MHz and 6.6% below at
+1 GHz at tt (``make noise-spectrum``, which writes both densities into
+``build/model/noise_spectrum.csv``). The sources that the model leaves out,
+such as Q2, Q3 and the cascode bias, were not checked one by one.
+
+Comparator noise
+~~~~~~~~~~~~~~~~
+
+ngspice has no noise in a transient, so the comparator's noise is an
+estimate. ``tb/comparator_noise.py`` takes the integration time of the
+StrongARM from a transient of the block (``tb/blocks/comparator_noise.sp``),
+then runs a .noise of the input pair held at its bias in that window, and
+weights the input-referred density by the window's sinc². At tt this gives
+4.6 ns and 147.5 µV rms. The frontend bench runs the same estimate at its own
+corner and injects that rms value at the comparator input, one new value each
+cycle, and the trim record below uses the same figure.
+
+Trim residual
+~~~~~~~~~~~~~
+
+``model/trim.py`` runs the search of ``rtl/trim_sar.sv`` (code 32 at reset,
+six trial bits, a majority of 7 on every bit) on fixed-seed draws of the
+untrimmed offset and the comparator offset, with the DAC transfer taken code
+by code from transistor simulations, and searches each part twice with fresh
+decision noise. ``make trim-record`` makes its inputs in
+``model/records.toml`` and writes ``build/model/trim_record.txt``.
+
+================================================  ===========================================
+Input                                             Source
+================================================  ===========================================
+DAC transfer, 64 codes, 10 mismatch samples       ``dac_linearity`` (tt), LSB 1.864 mV mean
+untrimmed offset, σ 10.61 mV                      the 15 cal runs of a ``signoff run``
+comparator offset, σ 0.853 mV                     ``comparator_offset``, 20 tt mismatch samples
+comparator noise, 147.5 µV                        ``comparator_noise`` (tt)
+filter kT/C, 91.0 µV                              both 1 pF capacitors at 27 C
+================================================  ===========================================
+
+============================================  ===============  ===============
+Figure (10,000 parts)                         Decision noise   Noise doubled
+============================================  ===============  ===============
+trimmed offset, mean                          0.93 mV          0.93 mV
+trimmed offset, σ                             1.02 mV          1.03 mV
+trimmed offset, 99th percentile of magnitude  3.26 mV          3.27 mV
+trimmed offset, largest magnitude             4.72 mV          4.72 mV
+parts over 8 mV                               0                0
+parts whose two resets give different codes   4.85%            10.0%
+============================================  ===============  ===============
+
+The record above is ``make trim-record CAL_RUN=...`` with the cal runs of the
+clean-clone CI run of commit 3faef20. The decision noise (173 µV) leaves out
+the TIA's own noise low-passed by the filter, so the record is also run with
+it doubled. The trimmed offset centres on half an LSB, because the search
+keeps the highest code whose decision still reads OUTP above OUTN. Two resets
+that disagree differ by one code, and the offset stays within the budget,
+but the majority of 7 does not make every reset return the same code: a part
+whose residual at a decided bit lies within about the decision noise of zero
+can land on either side.
+
+DAC linearity
+~~~~~~~~~~~~~
+
+``tb/blocks/trim_dac_linearity.sp`` sweeps all 64 codes through the kit
+buffers into the post-amplifier on transistors and fits a line.
+``signoff sim model/records.toml dac_linearity --corner tt`` gives an LSB of
+1.859 mV, a range of 117.1 mV, and DNL and INL under 0.003 LSB without
+mismatch. Over ten mismatch samples (``make dac-linearity``) the LSB is 1.834
+to 1.906 mV, the range 115.5 to 120.3 mV, the largest DNL 0.31 LSB and the
+largest INL 0.19 LSB.

@@ -24,6 +24,12 @@ from npn_probes import read_subcircuits, resolve_net  # noqa: E402
 from model import noise  # noqa: E402
 from netlist import CAPACITORS, RESISTORS, at_net, flatten, read_cells, resistor_chain  # noqa: E402
 
+# the transistors' input-noise density, for the spectrum record
+DENSITY_CONTROL = """.control
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
+.endc
+"""
 PRINTED = re.compile(r"^\s*(\S+) = (\S+)\s*$")
 SIDES = {"signal": ("in", "xfe.xcore.xsignal.f"), "replica": ("xfe.rep_in", "xfe.xcore.xreplica.f")}
 
@@ -214,6 +220,36 @@ def read_transimpedance(path, frequency_count):
     return data[:, 0], data[:, 1]
 
 
+def write_spectrum(folder, frequency, densities):
+    """Write the model's densities by group beside the transistors' density from .noise."""
+    path = folder / "noise_density.txt"
+    if not path.exists():
+        raise SystemExit("model: the .noise run wrote no noise_density.txt")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SystemExit(f"model: noise_density.txt is garbled ({error})")
+    simulated_frequency, simulated = data[:, 0], data[:, 1]
+    groups = {
+        "rf": ("_rf",), "base": ("_base",), "rb": ("_rb",), "collector": ("_collector",),
+        "rc_rls_rsink_emitter": ("_rc", "_rls_rsink", "_emitter"),
+        "photodiode_rs": ("photodiode_rs",), "postamp": ("postamp",),
+    }
+    columns = {"transistors_pa_rthz": simulated * 1e12}
+    total = np.zeros_like(frequency)
+    for group, endings in groups.items():
+        density = sum(value for name, value in densities.items() if name.endswith(endings))
+        total = total + density
+        columns[f"{group}_pa_rthz"] = np.sqrt(np.interp(simulated_frequency, frequency, density)) * 1e12
+    columns["model_pa_rthz"] = np.sqrt(np.interp(simulated_frequency, frequency, total)) * 1e12
+    with open(folder / "noise_spectrum.csv", "w") as handle:
+        handle.write("# input-noise density of both TIAs, written by model/bench.py at "
+                     f"{os.environ.get('SIGNOFF_CORNER', 'its corner')}\n")
+        handle.write(",".join(["frequency_hz", *columns]) + "\n")
+        for index, value in enumerate(simulated_frequency):
+            handle.write(",".join([f"{value:.6g}", *(f"{column[index]:.6g}" for column in columns.values())]) + "\n")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temp_c = float(os.environ["SIGNOFF_TEMP"])
@@ -237,12 +273,16 @@ def main():
         raise SystemExit("model: the .ac grid is not the model's band")
 
     # transistors' integrated input noise
-    simulated = figures(simulate(folder, "noise", compose("tb/noise.sp", {})[0], "model"))
+    noise_deck = compose("tb/noise.sp", {})[0]
+    if noise_deck.rstrip().lower().endswith(".end"):
+        noise_deck = noise_deck.rstrip()[:-4] + DENSITY_CONTROL + ".end\n"
+    simulated = figures(simulate(folder, "noise", noise_deck, "model"))
     if "inoise_na" not in simulated:
         raise SystemExit("model: tb/noise.sp printed no inoise_na")
 
     # model terms of each TIA
     terms = {}
+    densities = {}
     for side, part in tias.items():
         q1 = q1_pair([values.npn(leaf) for leaf in part["halves"]])
         resistance = {name: values.total(part[name]) for name in ("rf", "rls", "rsink", "rc")}
@@ -261,17 +301,21 @@ def main():
         for name, density in noise.tia_terms(frequency, q1, resistance["rf"], resistance["rls"],
                                              resistance["rsink"], resistance["rc"], c_d, temp_c).items():
             terms[f"{side}_{name}"] = noise.integrate(density, frequency)
+            densities[f"{side}_{name}"] = density
 
     # sources outside the TIAs
     rs = values.total(diode["series"])
     c_j = values.total(diode["junction"])
-    terms["photodiode_rs"] = noise.integrate(noise.photodiode_series_thermal(frequency, rs, c_j, temp_c), frequency)
+    densities["photodiode_rs"] = noise.photodiode_series_thermal(frequency, rs, c_j, temp_c)
+    terms["photodiode_rs"] = noise.integrate(densities["photodiode_rs"], frequency)
     voltages = []
     for side in post:
         device = values.npn(side["device"])
         voltages.append(noise.postamp_side_voltage(device["rb"], device["re"], values.total(side["degeneration"]),
                                                    values.total(side["load"]), device["ic"], device["gm"], temp_c))
-    terms["postamp"] = noise.integrate(noise.postamp(frequency, voltages, transimpedance), frequency)
+    densities["postamp"] = noise.postamp(frequency, voltages, transimpedance)
+    terms["postamp"] = noise.integrate(densities["postamp"], frequency)
+    write_spectrum(folder, frequency, densities)
 
     # totals and agreement
     for name, power in terms.items():
