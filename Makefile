@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all deps tools build gds plot extract run logic test unit signoff tables robustness flow clean
+.PHONY: all deps tools build gds plot extract run logic test unit signoff tables robustness flow dac-linearity trim-inputs trim-record noise-spectrum plots characteristics clean
 .DELETE_ON_ERROR:
 
 all: deps build run
@@ -82,6 +82,35 @@ robustness: deps build
 # logic through the stock OpenROAD flow, outside signoff, in build/flow
 flow:
 	python3 flow/run_flow.py
+
+# long records of the model, outside CI
+# trim-record takes the untrimmed spread from the cal runs of a signoff run (CAL_RUN).
+CAL_RUN ?= build/signoff/frontend
+
+dac-linearity: deps build
+	$(SIGNOFF) sim model/records.toml dac_linearity --corner tt --samples 10 -j 3
+
+trim-inputs: dac-linearity
+	$(SIGNOFF) sim model/records.toml comparator_offset --corner tt --samples 20 -j 3
+	$(SIGNOFF) sim model/records.toml comparator_noise --corner tt
+
+trim-record: trim-inputs
+	$(PYTHON) model/records.py trim --cal $(CAL_RUN)
+
+noise-spectrum: deps build
+	$(SIGNOFF) sim signoff/frontend.toml model --corner tt
+	$(PYTHON) model/records.py spectrum
+
+# datasheet plots and characteristics from the run folders of a signoff run
+RUN ?= build/signoff/frontend
+CORE_RUN ?= build/signoff/tia_core
+RUN_NAME ?= signoff run in $(RUN)
+
+plots: deps
+	$(PYTHON) doc/plots.py --run $(RUN)
+
+characteristics: deps
+	$(PYTHON) doc/characteristics.py --frontend $(RUN) --core $(CORE_RUN) --run "$(RUN_NAME)"
 
 clean:
 	rm -rf build

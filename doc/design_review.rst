@@ -83,8 +83,8 @@ that is not built yet is named as such, and its item stands in
      - Ports fb and rep_fb at the feedback ends, and rep_in for the replica
        input, joined at the top level. The stability bench breaks both loops
        there.
-     - ``stb`` at every corner on the schematic. The drawn core, on which it
-       must also run, is not built yet.
+     - ``stb`` at every corner and at 0, 27 and 85 C on the extracted core
+       (row ``stability`` in ``signoff run signoff/frontend.toml``).
    * - R7
      - The level shifters' hardest case (a weak pull-down from 1.08 V against a
        pull-up at 2.625 V, slow NMOS and fast PMOS) was in no corner.
