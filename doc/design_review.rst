@@ -102,8 +102,8 @@ that is not built yet is named as such, and its item stands in
      - ``frontend.errors`` counts a second reset with another code.
        ``logic_bench`` checks that 1 to 3 wrong decisions of 7 never change a
        bit, and that bounded noise moves the code by at most one code. The
-       remaining probability from the model is not stated yet, because the
-       model is not built.
+       trim record of the model gives the remaining probability: 4.85% of
+       parts end one code apart on two resets (R17).
    * - R9
      - The comparator's input pair adds about 0.5 pF to each filter node, and
        the logic acts on a decision one edge old, so the plan's wait was
@@ -174,17 +174,21 @@ that is not built yet is named as such, and its item stands in
      - high
      - Circuit one is planted in the post-amplifier, which stays schematic.
        Circuit two is drawn into ``layout/tia_core.py`` as an Rf with the
-       wrong number of unit segments. LVS passes it, because resistor bodies
-       are not compared, so it reaches the extracted netlist, fails
-       transimpedance and moves the model's noise figure.
+       wrong number of unit segments, which reaches the extracted netlist,
+       fails transimpedance and moves the model's noise figure. LVS refuses
+       it too (R16).
      - Circuit one is the fault ``postamp_load_length`` in
        ``signoff/frontend.toml``, on the bandwidth row. Its patch types both
        post-amplifier loads 20.5 µm long in place of 2.05 µm, which gives
        438 to 712 MHz at every corner and temperature on the extracted core
        (the faults check of ``signoff run`` in ``.ci/run``), against 1114 to
        2157 MHz clean. The layout fault ``q1_collector_strap`` of
-       ``signoff/tia_core.toml`` fails LVS. Circuit two comes with the model
-       in the next step, on the transimpedance row.
+       ``signoff/tia_core.toml`` fails LVS. Circuit two is the fault
+       ``rf_segment_count`` of ``signoff/frontend.toml``: Rf drawn with two
+       segments a TIA (650 Ω) gives 58.48 to 60.66 dBΩ at tt
+       (``signoff sim signoff/frontend.toml ac --corner tt`` on a patched
+       copy), and the model bench at tt moves from 194.2 to 244.2 nA (the
+       transistors from 202.6 to 252.8 nA) with Rf read as 650.06 Ω.
    * - R13
      - The start-up bench starts every npn13G2 at zero current, and three of
        its six points are cold, where the self-heating model is known to
@@ -215,8 +219,9 @@ that is not built yet is named as such, and its item stands in
      - medium
      - The model takes rb as the card's rbx with its temperature law, plus
        1/gx at the bias, as ``design/tables.py`` does.
-     - A unit test of the model (next step) that compares rb with the real
-       part of one device's input impedance from an .ac run.
+     - ``tests/test_model.py`` compares rb with the real part of one
+       device's input impedance from an .ac run, and the model bench prints
+       each Q1 pair's rb at every corner.
    * - C1
      - In cal runs beyond CI's five mismatch samples, and at the crossings
        slow and hot (ss, 2.375 V, 85 C) and fast at low supply (ff, 2.375 V,
@@ -235,6 +240,52 @@ that is not built yet is named as such, and its item stands in
        schematic with Gear and the post-amplifier's node sets, and 0 of 55 on
        the extracted core once cal's maximum step became 0.5 ns (3 and then
        6 of 55 voided before).
+
+Building the model, the logic's benches and flow and the second circuit
+fault met three more cases, R16 to R18. They were found by the runs named in
+each row, not by a review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The plan for circuit two took it that LVS passes an Rf drawn with the
+       wrong number of segments. signoff's LVS merges series resistors and
+       compares their length: with two segments a TIA it refuses the core
+       (rsil L 92.1 µm in the layout against 184.2 µm,
+       ``signoff run signoff/tia_core.toml --only lvs`` on a patched copy).
+     - low
+     - None needed, because the slip is caught twice. The fault stays in
+       ``signoff/frontend.toml``, whose extraction of the core runs no LVS
+       and carries the short Rf into the ac bench.
+     - The fault ``rf_segment_count`` on the transimpedance row in CI.
+   * - R17
+     - A majority of 7 decisions does not make every reset return the same
+       code. The trim record (10,000 parts, decision noise 173 µV at the
+       comparator) gives 4.85% of parts whose two resets end one code apart,
+       and 10.0% with that noise doubled. The offset stays within its budget
+       (largest 4.72 mV), but the specification asks for the same code.
+     - medium
+     - None within the cycle limit. The same model gives 4.3% with 9 votes a
+       bit, 3.1% with 15 and 2.1% with 31, and only 9 fit in 100 cycles. The
+       item stands in ``signoff/pending`` with these figures.
+     - ``make trim-record``; ``frontend.errors`` at each corner's seed.
+   * - R18
+     - The frontend bench injected a typed 0.2 mV rms at the comparator, a
+       figure tied to no simulation, so a change of the comparator would not
+       move it, and the model would have had no source for the same figure.
+     - low
+     - ``tb/comparator_noise.py`` estimates it from the comparator block at
+       each corner (147.5 µV at tt, from the integration window of a
+       transient and a .noise of the input pair), and both the frontend bench
+       and the trim record use that estimate.
+     - The frontend bench prints ``comparator_noise_uv`` at every corner.
 
 The runs behind C1 also gave a trimmed offset of at most 2.73 mV over twelve
 samples at tt, with untrimmed offsets up to 23.6 mV, and every injected

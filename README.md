@@ -87,6 +87,10 @@ with it.
 | `make gds` | draws the TIA core into `build/gds/tia_core.gds` (part of `make`); `make plot` also redraws `doc/tia_core_layout.png` |
 | `make robustness` | the convergence sweep, outside CI: cal (ten samples) and frontend at tt, slow, fast and two crossings, listing the runs that the simulator voided (about 45 minutes on the extracted core with `python3 tb/robustness.py -j 6`, the run recorded in `doc/design_notes.rst`) |
 | `make flow` | runs the logic through the stock OpenROAD flow in `build/flow` at the slow and fast corners with a 5% derate, and prints the worst setup and hold slack and the routing violations (about 70 s); `make test` runs the same script as the `flow` bench of `signoff/frontend.toml` |
+| `make noise-spectrum` | runs the `model` bench at tt and copies its spectrum (the transistors' input-noise density beside the model's terms) to `build/model/noise_spectrum.csv` |
+| `make dac-linearity` | all 64 codes of the DAC into the post-amplifier on transistors at tt, over ten mismatch samples (`model/records.toml`) |
+| `make trim-record` | the DAC runs, the comparator's offset (20 mismatch samples) and noise, then the trimmed-offset distribution of 10,000 parts from the model into `build/model/trim_record.txt`; it takes the untrimmed spread from the cal runs of a `signoff run` (`CAL_RUN`, by default `build/signoff/frontend`) |
+| `make plots`, `make characteristics` | the datasheet's plots and its characteristics table from the run folders of a `signoff run` (`RUN`, by default `build/signoff/frontend`) |
 | `make clean` | removes `build/`, the environment included |
 
 `.ci/run` installs the system packages that these commands need (make,
@@ -123,6 +127,7 @@ reset starts from code 32, and the search takes 79 cycles.
 | design/ | the npn13G2 and sg13_hv tables, the script that chose Q1 and the one that sets the rsil unit lengths |
 | layout/ | the KLayout script that draws the TIA core, and the one that draws its picture |
 | flow/ | the OpenROAD-flow-scripts configuration, constraints and script of the logic |
+| model/ | the noise and trim model, its command bench, and the block benches of its long records (`model/records.toml`) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design description, design review table and design notes |
 | tests/ | tests of the measurement code on circuits with known answers, and planted faults under tests/faults/ |
