@@ -105,3 +105,152 @@ Hold RST_N low for at least 1 µs after both supplies are within their range,
 so that the core has settled before the search starts. Calibrate with the
 photodiode dark. Every reset starts the search again from code 32 and keeps
 no state, so you can recalibrate at any time by pulsing RST_N low.
+
+Electrical characteristics
+--------------------------
+
+The table gives every row of the specification over the corners tt (2.5 V,
+27 C), slow (ss, 2.375 V, 0 C, high resistors and capacitors, slow HBT) and
+fast (ff, 2.625 V, 85 C, low resistors and capacitors, fast HBT). The ac,
+noise and stability rows are also run at 0, 27 and 85 C at each corner, the
+start-up row at 0 and 85 C, and the offset rows over five mismatch samples a
+corner. Typ is the value at tt and 27 C, or the median of the tt samples.
+Every analog figure simulates the extracted TIA core (its drawn layout with
+the wiring capacitance that signoff extracts) and the other blocks as
+schematics, so its source is given as extraction. The model row compares the
+model with a .noise run of the same circuit. The noise figures are estimates
+from .noise, and the whole-circuit runs inject seeded noise sized from .noise
+and from the comparator's own estimate, because ngspice devices are silent in
+a transient.
+
+.. include:: characteristics.rst
+
+The table is written by ``doc/characteristics.py`` (``make characteristics``)
+from the ``values.csv`` files of the run named under it.
+
+Transimpedance and bandwidth
+----------------------------
+
+.. image:: transimpedance.png
+   :alt: TIA_OUT - REP_OUT and OUTP - OUTN against frequency at every corner
+
+The upper plot is the core's transimpedance (TIA_OUT − REP_OUT per ampere of
+photocurrent) and the lower one the response at OUTP − OUTN against its
+10 MHz level, at the three corners and 0, 27 and 85 C, on the extracted core.
+The lowest transimpedance is at fast and 0 C, and the lowest bandwidth at
+slow and 85 C.
+
+Noise
+-----
+
+.. image:: noise_density.png
+   :alt: input-referred noise density of the transistors and the model's terms
+
+The input-referred noise density of both TIAs at tt, from .noise (black),
+beside the model's terms and their sum (red). The Rf term sets the floor, and
+the rb, collector and photodiode series-resistance terms, which rise with the
+square of frequency, lift the density above about 300 MHz. The spectrum is
+``make noise-spectrum`` (the ``model`` bench at tt). The model
+integrates to within 0.5 dB of the transistors at every corner (row
+model_agreement).
+
+The model takes gm, β, C_π, C_μ and the resistances from the operating point
+of the same netlist at the same corner, and rb as the card's rbx with its
+temperature law plus 1/gx. A Rf drawn with half its segments moves the
+model's figure at tt from 194.2 to 244.2 nA, and the transistors' from 202.6
+to 252.8 nA (the planted fault ``rf_segment_count``).
+
+Offset calibration
+------------------
+
+After RST_N rises, the logic synchronises the release in two flip-flops,
+waits four cycles at code 32, and then sets each of the six bits from the
+most significant down as a trial. Each trial waits five cycles for the filter
+to settle and keeps the bit when at least 4 of 7 comparator decisions read
+OUTP above OUTN. DONE rises after 79 cycles (3.95 µs at 20 MHz) and the code
+is held until the next reset.
+
+.. image:: calibration.png
+   :alt: filtered residual at each comparator decision during one calibration
+
+The filtered residual (the comparator's input) at each decision of one
+calibration at tt, mismatch sample 1, on a logarithmic scale around zero. It
+steps at each trial and ends within one LSB.
+
+================================================  ============  =====================================
+Parameter                                         Value         Source
+================================================  ============  =====================================
+code range                                        0 to 63       ``rtl/trim_sar.sv``
+trim range at the output, tt                      117.1 mV      transistors, ``dac_linearity``
+LSB at the output, tt                             1.859 mV      transistors, ``dac_linearity``
+DNL and INL, ten mismatch samples at tt           0.31, 0.19    transistors, ``make dac-linearity``
+                                                  LSB at most
+comparator offset σ, 20 mismatch samples at tt    0.853 mV      transistors, ``comparator_offset``
+comparator noise at tt                            147.5 µV      estimate, ``comparator_noise``
+trimmed offset, largest of 10,000 parts           4.72 mV       model, ``make trim-record``
+trimmed offset, 99th percentile of 10,000 parts   3.26 mV       model, ``make trim-record``
+parts over 8 mV                                   0 of 10,000   model, ``make trim-record``
+parts whose two resets end one code apart         4.85%         model, ``make trim-record``
+================================================  ============  =====================================
+
+The block runs are ``signoff sim model/records.toml BENCH --corner tt``, with
+``--samples 10`` for the DAC and ``--samples 20`` for the comparator offset.
+The trim record uses the untrimmed spread of the fifteen cal runs of the CI
+run named under the characteristics table (σ 10.61 mV). Because the decision
+noise can turn a decision whose residual is within it of zero, about one part
+in twenty returns a code one step away on a second reset. The offset of
+either code stays within the 8 mV limit, but the specification asks for the
+same code, so this item is listed as unmet (see Open items).
+
+Data path
+---------
+
+.. image:: eye.png
+   :alt: OUTP - OUTN folded over two unit intervals
+
+The output for a 1.25 Gb/s PRBS-7 photocurrent of 20 µA peak-to-peak after
+calibration, at tt, folded over two unit intervals. The whole-circuit bench
+counts a bit whose output at its centre has the wrong sign or is under 5 mV
+as an error.
+
+Start-up
+--------
+
+The TIA biases itself through its feedback loop. With VCC, VDDD and the bias
+currents ramped from zero in 1 µs, the core and post-amplifier levels settle
+within 5 mV of their operating point at most 0.1 ns after the ramp ends, at
+every corner at 0 and 85 C, with the kit's self-heating model on (row
+startup). Hold RST_N low for 1 µs after both supplies are in range, as given
+under Operating conditions.
+
+Layout
+------
+
+.. image:: tia_core_layout.png
+   :alt: layout of the TIA and replica core
+
+The core is 192.9 µm × 159.5 µm (30772 µm²) and carries 857 fF of extracted
+wiring capacitance. The four Q1 halves sit in one row as signal, replica,
+replica, signal, the resistors are drawn from unit rsil segments
+interdigitated between the two TIAs, and the dummy capacitor sits beside the
+replica input. The picture is written by ``layout/plot.py`` (``make plot``).
+The logic is placed and routed by the stock OpenROAD flow
+(``make flow``): 128 standard cells, 25 of them flip-flops, in 2249.9 µm² of
+cells on a 117.5 µm square, with no routing violation. Its routed layout is
+not part of the analog core.
+
+Open items
+----------
+
+* Two resets of the same part end one code apart in about 5% of parts (see
+  Offset calibration). No majority count that fits in 100 cycles closes it.
+* The untrimmed offset is reported without a limit.
+
+Plots
+-----
+
+``doc/plots.py`` (``make plots``) writes ``transimpedance.png``,
+``calibration.png`` and ``eye.png`` from the run folders of a ``signoff
+run``. It runs the ac decks and the whole-circuit deck that signoff kept
+again, with their waveforms written out. ``noise_density.png`` comes from
+the spectrum that ``make noise-spectrum`` writes.

@@ -685,8 +685,12 @@ The figures come from ``signoff sim signoff/frontend.toml model --corner
 tt`` and ``--corner slow,fast`` on the extracted core. In density the model
 sits 1 to 2% below the transistors from 3 MHz to 300 MHz and 6.6% below at
 1 GHz at tt (``make noise-spectrum``, which writes both densities into
-``build/model/noise_spectrum.csv``). The sources that the model leaves out,
-such as Q2, Q3 and the cascode bias, were not checked one by one.
+``build/model/noise_spectrum.csv``). About 0.1 dB of the difference is a
+term that ngspice's VBIC noise adds and the device does not make (the thermal
+noise of rbp applied across the emitter resistance, 2.5% of the power at tt,
+``doc/design_notes.rst``, Simulated Q1 noise above the model's). The rest
+comes from the finite loop gain near 1 GHz and from sources that the model
+leaves out (Q2, Q3, Rcf, the DAC, the filter and the load).
 
 Comparator noise
 ~~~~~~~~~~~~~~~~

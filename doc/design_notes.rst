@@ -384,3 +384,59 @@ Corner option refused by OpenSTA
    ``report_worst_slack -corner slow`` stopped with STA-0562, because the
    OpenSTA in this OpenROAD names its corners scenes. The corner report uses
    ``find_timing_paths -scenes``.
+
+Model
+-----
+
+The figures below come from ``signoff sim signoff/frontend.toml model
+--corner tt``, from a .noise summary of the same tt deck (``noise ... 1`` in
+a copy run by ``ngspice -b``), or from the test named with them.
+
+Rf noise below 4kT/Rf
+   The device summary gave the signal Rf 1.04e-23 A²/Hz at low frequency,
+   82% of 4kT/Rf. Rf returns to F, the tap of Rls and Rsink, so the
+   photocurrent also flows through Rls ∥ Rsink, and the noise current of Rf
+   reaches the input as Rf/(Rf + Rls ∥ Rsink) of itself. The model applies
+   that share, which agrees with the summary within 0.2%. With the bare
+   4kT/Rf the printed terms at tt would add up to 206.0 nA, 0.14 dB above
+   .noise instead of 0.37 dB below. A current injected at F in a copy of the
+   deck reached the input as 0.096 of itself, against Rls ∥ Rsink/(Rf + Rls ∥
+   Rsink) = 0.097.
+
+Resistor values from the wrong figure
+   The kit's r3_cmc model reports ``r_ac`` 9 Ω below ``r_dc`` on each Rf
+   segment, the two contact heads. A single rsil driven from a current source
+   makes 4kT times ``r_dc`` of noise, so the model reads ``r_dc``.
+
+Real part of the input impedance is not rb
+   The first check of rb read the real part of one device's input impedance
+   at high frequency, with the overlap capacitances taken off: 9.7 Ω against
+   rb = 10.4 Ω and rb + re = 13.3 Ω. cbep and cbc shunt the base resistance,
+   and the emitter resistance adds to it, so no frequency gives rb alone. The
+   test now solves the VBIC small-signal network with the device's own
+   operating point and card, which matches the simulated impedance within
+   0.3% with rb = rbx + 1/gx.
+
+Comparator pair noise falling at high frequency
+   The .noise of the comparator's input pair, referred to its input by
+   ngspice, fell from 12.7 nV/√Hz to 3.9 nV/√Hz at 1 GHz, because the
+   gate-drain capacitance carries the input to the drains there. In the
+   StrongARM only the drain current integrates, so the estimate divides the
+   drain current noise by the pair's gm at 1 MHz instead.
+
+Simulated Q1 noise above the model's (not mended)
+   In the .noise summary each Q1 half carries an ``rbp`` term that is 1.29
+   times its ``re`` term. ngspice's VBIC code applies the thermal noise of rbp
+   across the emitter resistance, whose nodes it reuses, so the term is
+   4kT/rbp across re (re/rbp = 2.84/2.2 = 1.29). It adds 1.0e-15 A² at tt, 2.5%
+   of the power, which the device does not make. The model leaves it out, and
+   it is about 0.1 dB of the 0.37 dB by which the model reads low.
+
+Cal runs past their time-out
+   In one clean-clone CI run, four of the five slow cal runs on the
+   extracted core had not finished after the bench's 6 minutes, while other
+   simulations outside CI shared the eight cores and the flow ran three
+   threads of its own. Such a run takes about 270 s on an idle machine. The
+   cal bench's time-out in ``signoff/frontend.toml`` is now 9 minutes. The
+   bench itself is unchanged, and it still exceeds its budget of 3 minutes a
+   run.

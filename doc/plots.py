@@ -154,14 +154,19 @@ def noise(spectrum):
         if name == "frequency_hz":
             continue
         values = np.array([float(row[name]) for row in rows])
-        style = "k-" if name.startswith("transistors") else "-"
-        axes.loglog(frequency, values, style, linewidth=1.4 if style == "k-" else 0.9,
-                    label=name.replace("_pa_rthz", "").replace("_", " "))
+        label = name.replace("_pa_rthz", "").replace("_", " ")
+        if name.startswith("transistors"):
+            axes.loglog(frequency, values, "k-", linewidth=2.0, label=f"{label} (.noise)")
+        elif name.startswith("model"):
+            axes.loglog(frequency, values, "--", color="tab:red", linewidth=1.6, label=f"{label} (sum)")
+        else:
+            axes.loglog(frequency, values, "-", linewidth=0.9, label=label)
     axes.set_xlim(1e6, 1e9)
+    axes.set_ylim(0.1, 20)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise density (pA/sqrt(Hz))")
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, loc="upper left")
+    axes.legend(fontsize=7, loc="lower right", ncol=2)
     save(figure, "noise_density.png")
 
 
