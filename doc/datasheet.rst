@@ -195,8 +195,9 @@ parts whose two resets end one code apart         4.85%         model, ``make tr
 
 The block runs are ``signoff sim model/records.toml BENCH --corner tt``, with
 ``--samples 10`` for the DAC and ``--samples 20`` for the comparator offset.
-The trim record uses the untrimmed spread of the fifteen cal runs of the CI
-run named under the characteristics table (σ 10.61 mV). Because the decision
+The trim record uses the untrimmed spread of the fifteen cal runs of a
+clean-clone CI run of commit 26f3dba (σ 10.61 mV), which the run named under
+the characteristics table repeated exactly. Because the decision
 noise can turn a decision whose residual is within it of zero, about one part
 in twenty returns a code one step away on a second reset. The offset of
 either code stays within the 8 mV limit, but the specification asks for the

@@ -34,9 +34,12 @@ def rerun(folder, deck_name, vectors, data_name, extra=""):
     """
     deck = folder / deck_name
     text = deck.read_text()
-    if ".endc" not in text:
-        raise SystemExit(f"plots: {deck} has no control block")
-    text = text.replace(".endc", f"wrdata {data_name} {vectors}\n{extra}.endc", 1)
+    lines = text.split("\n")
+    analyses = [index for index, line in enumerate(lines) if line.split()[:1] in (["tran"], ["ac"])]
+    if not analyses:
+        raise SystemExit(f"plots: {deck} runs no tran or ac analysis in its control block")
+    lines.insert(analyses[0] + 1, f"wrdata {data_name} {vectors}\n{extra}".rstrip("\n"))
+    text = "\n".join(lines)
     plot_deck = folder / f"plot_{deck_name}"
     plot_deck.write_text(text)
 

@@ -19,10 +19,10 @@ sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT))
 
 from ngspice_run import compose, figures, simulate, write_spiceinit  # noqa: E402
-from npn_probes import read_subcircuits, resolve_net  # noqa: E402
+from npn_probes import read_cells, read_subcircuits, resolve_net  # noqa: E402
 
 from model import noise  # noqa: E402
-from netlist import CAPACITORS, RESISTORS, at_net, flatten, read_cells, resistor_chain  # noqa: E402
+from netlist import CAPACITORS, RESISTORS, at_net, flatten, resistor_chain  # noqa: E402
 
 # the transistors' input-noise density, for the spectrum record
 DENSITY_CONTROL = """.control

@@ -20,8 +20,8 @@ from pathlib import Path
 import numpy as np
 
 from ngspice_run import compose, figures, simulate, write_spiceinit
-from netlist import flatten, read_cells
-from npn_probes import read_subcircuits, resolve_net
+from netlist import flatten
+from npn_probes import read_cells, read_subcircuits, resolve_net
 
 NOISE_LOW = 1e5
 NOISE_HIGH = 1e10

@@ -24,32 +24,6 @@ class Leaf:
     params: list = field(default_factory=list)
 
 
-class Cell:
-    """Ports and element lines of one subcircuit."""
-
-    def __init__(self, ports):
-        self.ports = ports
-        self.lines = []
-
-
-def read_cells(texts):
-    """Return {name: Cell} of every subcircuit in the SPICE texts."""
-    cells = {}
-    current = None
-    for text in texts:
-        for line in logical_lines(text):
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                current = Cell([word.lower() for word in words[2:] if "=" not in word])
-                cells[words[1].lower()] = current
-            elif keyword == ".ends":
-                current = None
-            elif current is not None and not keyword.startswith("."):
-                current.lines.append(line)
-    return cells
-
-
 def top_lines(deck_text):
     """Return the element lines at the top level of a deck, outside every subcircuit."""
     lines = []

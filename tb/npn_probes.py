@@ -46,24 +46,44 @@ def logical_lines(text):
         yield current
 
 
-def read_subcircuits(texts):
-    """Return {name: Subcircuit} of every subcircuit in the SPICE texts."""
-    subcircuits = {}
+class Cell:
+    """Ports and element lines of one subcircuit."""
+
+    def __init__(self, ports):
+        self.ports = ports
+        self.lines = []
+
+
+def read_cells(texts):
+    """Return {name: Cell} of every subcircuit in the SPICE texts."""
+    cells = {}
     current = None
     for text in texts:
         for line in logical_lines(text):
             words = line.split()
             keyword = words[0].lower()
             if keyword == ".subckt":
-                current = Subcircuit([word.lower() for word in words[2:] if "=" not in word])
-                subcircuits[words[1].lower()] = current
-                current.words.update(current.ports)
+                current = Cell([word.lower() for word in words[2:] if "=" not in word])
+                cells[words[1].lower()] = current
             elif keyword == ".ends":
                 current = None
             elif current is not None and not keyword.startswith("."):
-                current.words.update(word.lower() for word in words[1:] if "=" not in word)
-                if keyword.startswith("x"):
-                    current.instances.append(line)
+                current.lines.append(line)
+    return cells
+
+
+def read_subcircuits(texts):
+    """Return {name: Subcircuit} of every subcircuit in the SPICE texts."""
+    subcircuits = {}
+    for name, cell in read_cells(texts).items():
+        subcircuit = Subcircuit(cell.ports)
+        subcircuit.words.update(cell.ports)
+        for line in cell.lines:
+            words = line.split()
+            subcircuit.words.update(word.lower() for word in words[1:] if "=" not in word)
+            if words[0].lower().startswith("x"):
+                subcircuit.instances.append(line)
+        subcircuits[name] = subcircuit
     return subcircuits
 
 

@@ -23,21 +23,23 @@ centred signal.
 ## Results
 
 Figures from `signoff run signoff/frontend.toml` in `.ci/run` on a clean clone
-of commit 3faef20 with an empty HOME (`build/signoff/frontend/spec/table.md`),
+of commit 8f0373e with an empty HOME (`build/signoff/frontend/spec/table.md`),
 at the corners tt (2.5 V, 27 C), slow (ss, 2.375 V, 0 C) and fast (ff, 2.625 V,
 85 C), with the ac, noise and stability rows also at 0, 27 and 85 C at each
 corner, start-up at 0 and 85 C, and the offset rows over five mismatch samples
-a corner. Every figure simulates the extracted TIA core (its layout, with the
-wiring capacitance that signoff extracts) and the other blocks as schematics.
-The table is signoff's own, with one column added: signoff words such a row
-"met on the schematic" because part of the circuit is a schematic, and the last
-column says that the TIA core in it is the extraction. The same CI run signed
-off the drawn core (`signoff/tia_core.toml`: no DRC error, LVS match,
-core_transimpedance 62.51 dBΩ at fast and 0 C, 30772 µm², 857 fF of wiring) and
-the block crossings (`signoff/crossings.toml`), and caught both planted faults.
-The rows that are not measured stand in `signoff/pending` with every part not
-built yet. `doc/design.rst` compares each core row with the schematic before
-the layout.
+a corner. Every analog figure simulates the extracted TIA core (its layout,
+with the wiring capacitance that signoff extracts) and the other blocks as
+schematics. The table is signoff's own, with one column added: signoff words
+such a row "met on the schematic" because part of the circuit is a schematic,
+and the last column says that the TIA core in it is the extraction. The logic
+and flow rows simulate no analog circuit. The same CI run ended in SIGNOFF
+PASS on all three configurations: the drawn core (`signoff/tia_core.toml`: no
+DRC error, LVS match, core_transimpedance 62.51 dBΩ at fast and 0 C,
+30772 µm², 857 fF of wiring), the block crossings (`signoff/crossings.toml`)
+and the whole circuit, and it caught all four planted faults. The same run
+gives the datasheet's table (`doc/datasheet.rst`). `signoff/pending` holds
+one open item of the project's own, the chance that two resets end one code
+apart, which `doc/datasheet.rst` explains.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | TIA core |
 |---|---|---|---|---|---|---|---|---|
@@ -50,17 +52,17 @@ the layout.
 | output offset before trim, magnitude | no limit | 9.6881 | mV | tt sample 1 | 6.7085 | 23.828 | measured on the schematic (stretch) | extracted |
 | clock cycles from reset release to done | at most 100 | 79 | cycles | tt sample 1 | 79 | 79 | met on the schematic | extracted |
 | largest npn13G2 collector-emitter voltage | at most 1.5 | 1.4612 | V | fast | 1.0846 | 1.4612 | met on the schematic | extracted |
-| supply power, both supplies and the bias currents | at most 40 | 33.228 | mW | tt | 33.228 | 33.228 | met on the schematic | extracted |
+| supply power, both supplies and the bias currents | at most 40 | 33.227 | mW | tt | 33.227 | 33.227 | met on the schematic | extracted |
 | whole circuit: calibration, repeated reset and data, typical corner | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic | extracted |
 | whole circuit: calibration, repeated reset and data | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic | extracted |
 | TIA loop phase margin | at least 45 | 76.986 | deg | fast temp=0 | 76.986 | 85.275 | met on the schematic | extracted |
 | core and post-amplifier levels settled after the supply ramp from zero | at most 1000 | 0.1 | ns | tt temp=85 | 0 | 0.1 | met on the schematic | extracted |
-| model against transistors, integrated input noise | at most 1.5 |  | dB |  |  |  | not measured | |
-| self-checking bench of the calibration logic | at most 0 |  | failures |  |  |  | not measured | |
-| outputs unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured | |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | |
-| routing violations after detailed route | at most 0 |  | violations |  |  |  | not measured | |
+| model against transistors, integrated input noise | at most 1.5 | 0.4671 | dB | slow | 0.2954 | 0.4671 | met on the schematic | extracted |
+| self-checking bench of the calibration logic | at most 0 | 0 | failures | tt | 0 | 0 | met | not simulated |
+| outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met | not simulated |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 8.5623 | ns | tt | 8.5623 | 8.5623 | met | not simulated |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1265 | ns | tt | 0.1265 | 0.1265 | met | not simulated |
+| routing violations after detailed route | at most 0 | 0 | violations | tt | 0 | 0 | met | not simulated |
 | injected offsets of +20 and -20 mV whose code lands more than one code from the expected one | at most 0 | 0 | cases | tt sample 1 | 0 | 0 | met on the schematic | extracted |
 
 ## Use
