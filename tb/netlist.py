@@ -10,7 +10,7 @@ and a flat extracted cell keeps its own flat names (x1/n appears there as x1_n).
 import re
 from dataclasses import dataclass, field
 
-from npn_probes import GROUND, instance_parts, logical_lines
+from npn_probes import GROUND, instance_parts, top_lines
 
 RESISTORS = ("rsil", "rppd", "rhigh")
 CAPACITORS = ("cap_cmim",)
@@ -22,21 +22,6 @@ class Leaf:
     kind: str
     nets: list
     params: list = field(default_factory=list)
-
-
-def top_lines(deck_text):
-    """Return the element lines at the top level of a deck, outside every subcircuit."""
-    lines = []
-    depth = 0
-    for line in logical_lines(deck_text):
-        keyword = line.split()[0].lower()
-        if keyword == ".subckt":
-            depth += 1
-        elif keyword == ".ends":
-            depth -= 1
-        elif depth == 0 and not keyword.startswith("."):
-            lines.append(line)
-    return lines
 
 
 def _expand(lines, cells, prefix, resolve, found):

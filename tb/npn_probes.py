@@ -93,8 +93,8 @@ def instance_parts(line):
     return words[0].lower(), [word.lower() for word in words[1:-1]], words[-1].lower()
 
 
-def top_instances(deck_text):
-    """Return the X lines at the top level of a deck, outside every subcircuit."""
+def top_lines(deck_text):
+    """Return the element lines at the top level of a deck, outside every subcircuit."""
     lines = []
     depth = 0
     for line in logical_lines(deck_text):
@@ -103,9 +103,14 @@ def top_instances(deck_text):
             depth += 1
         elif keyword == ".ends":
             depth -= 1
-        elif depth == 0 and keyword.startswith("x"):
+        elif depth == 0 and not keyword.startswith("."):
             lines.append(line)
     return lines
+
+
+def top_instances(deck_text):
+    """Return the X lines at the top level of a deck, outside every subcircuit."""
+    return [line for line in top_lines(deck_text) if line.split()[0].lower().startswith("x")]
 
 
 def walk(subcircuits, cell, nets, path, found):
