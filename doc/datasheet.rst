@@ -152,13 +152,15 @@ the rb, collector and photodiode series-resistance terms, which rise with the
 square of frequency, lift the density above about 300 MHz. The spectrum is
 ``make noise-spectrum`` (the ``model`` bench at tt). The model
 integrates to within 0.5 dB of the transistors at every corner (row
-model_agreement).
+model_agreement of the CI run named under the characteristics table).
 
 The model takes gm, β, C_π, C_μ and the resistances from the operating point
 of the same netlist at the same corner, and rb as the card's rbx with its
 temperature law plus 1/gx. A Rf drawn with half its segments moves the
 model's figure at tt from 194.2 to 244.2 nA, and the transistors' from 202.6
-to 252.8 nA (the planted fault ``rf_segment_count``).
+to 252.8 nA (the planted fault ``rf_segment_count``, from ``signoff sim
+signoff/frontend.toml model --corner tt`` on the design and on a patched
+copy).
 
 Offset calibration
 ------------------
@@ -221,7 +223,8 @@ The TIA biases itself through its feedback loop. With VCC, VDDD and the bias
 currents ramped from zero in 1 µs, the core and post-amplifier levels settle
 within 5 mV of their operating point at most 0.1 ns after the ramp ends, at
 every corner at 0 and 85 C, with the kit's self-heating model on (row
-startup). Hold RST_N low for 1 µs after both supplies are in range, as given
+startup of the CI run named under the characteristics table). Hold RST_N low
+for 1 µs after both supplies are in range, as given
 under Operating conditions.
 
 Layout
@@ -231,7 +234,8 @@ Layout
    :alt: layout of the TIA and replica core
 
 The core is 192.9 µm × 159.5 µm (30772 µm²) and carries 857 fF of extracted
-wiring capacitance. The four Q1 halves sit in one row as signal, replica,
+wiring capacitance (``signoff run signoff/tia_core.toml`` in the CI run named
+under the characteristics table). The four Q1 halves sit in one row as signal, replica,
 replica, signal, the resistors are drawn from unit rsil segments
 interdigitated between the two TIAs, and the dummy capacitor sits beside the
 replica input. The picture is written by ``layout/plot.py`` (``make plot``).
@@ -252,6 +256,7 @@ Plots
 
 ``doc/plots.py`` (``make plots``) writes ``transimpedance.png``,
 ``calibration.png`` and ``eye.png`` from the run folders of a ``signoff
-run``. It runs the ac decks and the whole-circuit deck that signoff kept
+run``. The plots shown come from the CI run named under the characteristics
+table. It runs the ac decks and the whole-circuit deck that signoff kept
 again, with their waveforms written out. ``noise_density.png`` comes from
 the spectrum that ``make noise-spectrum`` writes.
