@@ -34,9 +34,9 @@ $(VENV)/ready: requirements.txt
 	@$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-build: build/rtl/trim_sar.vvp gds
+build: build/rtl/frontend_logic.vvp gds
 
-build/rtl/trim_sar.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
+build/rtl/frontend_logic.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 

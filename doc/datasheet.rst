@@ -54,8 +54,8 @@ Pin        Direction Description
 ========== ========= ==========================================================
 in         input     photodiode anode
 vpd        supply    photodiode cathode, tied to VCC
-outp, outn output    differential output (OUTP − OUTN falls as the photocurrent
-                     rises)
+outp, outn output    differential output, OUTP − OUTN rises with the
+                     photocurrent (see the note below the table)
 clk        input     20 MHz calibration clock, 0 to VDDD
 cmp        output    comparator decision to the logic, 1 when OUTP is above OUTN
 d0 to d5   input     trim code from the logic, d0 the least significant bit; a
@@ -66,6 +66,13 @@ gnd        supply    ground and substrate
 ib_cas     input     cascode bias current, drawn from VCC
 ib_dac     input     DAC unit current, drawn from VCC
 ========== ========= ==========================================================
+
+OUTP − OUTN rises as the photocurrent rises. At tt and 27 C with the code at 32
+and the DC code at 0 it reads −0.56 mV dark and +35.18 mV with 10 µA of steady
+photocurrent (``output_dark_mv`` and ``output_10ua_mv`` of
+``signoff sim signoff/frontend.toml ac --corner tt --at temp=27``). A
+DC-coupled next stage must take OUTP as its non-inverting input to see light
+as a 1.
 
 The calibration logic ``trim_sar`` has these ports.
 

@@ -1,33 +1,17 @@
 * Trim DAC
 
-.subckt trim_dac_shifter d gp gn vcc vddd gnd
-
-* complement on VDDD
-xpinv db d vddd vddd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; weak hv pmos at 1.08 V, made wider
-xninv db d gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* cross-coupled stage to VCC, whose nodes drive the switch gates
-* The pull-ups are long and narrow so that a pull-down driven from 1.08 V still wins by about 2
-* at sf, 0 C and 2.625 V (68 uA against 32 uA at half VCC).
-xnpull gn d gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pull-down from VDDD
-xnpullb gp db gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pull-down from VDDD
-xppull gn gp vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; ratio 2 against the pull-down
-xppullb gp gn vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; ratio 2 against the pull-down
-
-.ends trim_dac_shifter
-
 .subckt trim_dac d0 d1 d2 d3 d4 d5 ioutp ioutn vcc vddd gnd ib_dac
 
 * reference
 xref ib_dac ib_dac gnd gnd sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; one unit, 6.5 uA, Vgs about 1.1 V
 
 * level shifters
-xshift0 d0 gp0 gn0 vcc vddd gnd trim_dac_shifter
-xshift1 d1 gp1 gn1 vcc vddd gnd trim_dac_shifter
-xshift2 d2 gp2 gn2 vcc vddd gnd trim_dac_shifter
-xshift3 d3 gp3 gn3 vcc vddd gnd trim_dac_shifter
-xshift4 d4 gp4 gn4 vcc vddd gnd trim_dac_shifter
-xshift5 d5 gp5 gn5 vcc vddd gnd trim_dac_shifter
+xshift0 d0 gp0 gn0 vcc vddd gnd level_shifter
+xshift1 d1 gp1 gn1 vcc vddd gnd level_shifter
+xshift2 d2 gp2 gn2 vcc vddd gnd level_shifter
+xshift3 d3 gp3 gn3 vcc vddd gnd level_shifter
+xshift4 d4 gp4 gn4 vcc vddd gnd level_shifter
+xshift5 d5 gp5 gn5 vcc vddd gnd level_shifter
 
 * steering pairs
 * The gates come straight from the shifters, so a switch turns off before its partner turns on and

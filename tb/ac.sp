@@ -8,10 +8,22 @@ Front end small-signal response
 * photocurrent, dark, with the AC drive
 Iphoto vcc pd_inner dc 0 ac 1
 
-Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 vcc vddd 0 ib_cas ib_dac frontend
+Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 vcc vddd 0
++ ib_cas ib_dac ib_dc frontend
 
 .control
 set num_threads=1
+
+* output polarity: dark and at 10 uA of steady photocurrent
+op
+let output_dark_mv = (v(outp) - v(outn)) * 1e3
+echo "output_dark_mv = $&output_dark_mv"
+alter iphoto dc = 10u
+op
+let output_10ua_mv = (v(outp) - v(outn)) * 1e3
+echo "output_10ua_mv = $&output_10ua_mv"
+alter iphoto dc = 0
+
 ac dec 40 1e6 20e9
 let zt = v(xfe.rep_out) - v(xfe.tia_out)
 let zo = v(outp) - v(outn)

@@ -5,7 +5,9 @@
 * the Verilog takes as a second clock edge.
 .model logic_in adc_bridge in_low={vddd / 2} in_high={vddd / 2}
 .model logic_out dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
-.model trim_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"]
+* The bench command copies the compiled logic into the run folder, because ngspice lowercases
+* sim_args and an absolute path under a folder with capitals names no file.
+.model trim_search d_cosim simulation="ivlng" sim_args=["frontend_logic.vvp"]
 
 Abridge_in [clk rst_n cmp] [clk_logic rst_n_logic cmp_logic] logic_in
 Asearch [clk_logic rst_n_logic cmp_logic] [done_logic code5 code4 code3 code2 code1 code0] trim_search

@@ -31,7 +31,8 @@ Inoise_filter_n 0 xfe.sense_n dc 0 trrandom(2 0.5n 0 {sigma_filter} 0)
 .param sigma_comparator = {comparator_noise_v / 10k}
 Inoise_comparator 0 xfe.sense_p dc 0 trrandom(2 50n 27n {sigma_comparator} 0)
 
-Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 vcc vddd 0 ib_cas ib_dac frontend
+Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 vcc vddd 0
++ ib_cas ib_dac ib_dc frontend
 
 
 .control

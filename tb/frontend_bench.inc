@@ -12,6 +12,7 @@ Idark vcc pd_inner 100n
 .param dac_unit = 6.5u
 Ibias_cas vcc ib_cas 100u
 Ibias_dac vcc ib_dac {dac_unit}
+Ibias_dc vcc ib_dc 8u
 
 * next stage's input on each output
 Cload_p outp 0 100f

@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 import comparator_noise
-from ngspice_run import compose, figures, simulate, write_spiceinit
+from ngspice_run import compose, figures, simulate, stage_logic, write_spiceinit
 from npn_probes import node_lines, npn_devices, probe_lines
 
 
@@ -40,6 +40,7 @@ def main():
     print(f"comparator_noise_uv = {comparator['sigma_v'] * 1e6:.4g}")
 
     params = {"sigma_input": f"{sigma:.6e}", "comparator_noise_v": f"{comparator['sigma_v']:.6e}"}
+    stage_logic(folder)
     deck, subcircuits = compose("tb/frontend.sp", params)
     write_probes(folder, deck, subcircuits)
     output = simulate(folder, "frontend", deck, "frontend_run")

@@ -3,6 +3,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +13,10 @@ from npn_probes import read_subcircuits, resolve_nodesets
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
+# compiled logic, and what ngspice prints when Icarus loads none
+LOGIC = "frontend_logic.vvp"
+NO_LOGIC = re.compile(r"Unable to open input file|mismatched XSPICE/co-simulator (input|output) counts")
+
 
 def write_spiceinit(folder):
     """Write a .spiceinit that loads the PDK's OSDI models on one thread, or fail."""
@@ -20,6 +25,18 @@ def write_spiceinit(folder):
     if not osdi:
         raise RuntimeError(f"no OSDI models under {osdi_folder}")
     Path(folder, ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in osdi))
+
+
+def stage_logic(folder, root=ROOT):
+    """Copy the compiled logic into the run folder, where tb/cosim.sp loads it by its bare name.
+
+    ngspice lowercases the netlist, the strings of sim_args included, so an absolute path
+    under a folder with capitals names no file. A bare lowercase name keeps its meaning.
+    """
+    source = Path(root) / "build" / "rtl" / LOGIC
+    if not source.is_file():
+        raise SystemExit(f"co-simulation: no compiled logic at {source}; run make build")
+    shutil.copyfile(source, Path(folder) / LOGIC)
 
 
 def failed(returncode, output):
@@ -65,15 +82,33 @@ def compose(deck, params):
     return "\n".join(lines + [body]), subcircuits
 
 
+def run_ngspice(folder, deck_name):
+    """Run ngspice in batch mode and return its exit code and output.
+
+    A co-simulation that loads no logic is stopped at its first such line, because the
+    transient would go on for minutes with the logic's outputs stuck.
+    """
+    process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, text=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    lines = []
+    for line in process.stdout:
+        lines.append(line)
+        if NO_LOGIC.search(line):
+            process.kill()
+            process.wait()
+            lines.append("Error: the co-simulation loaded no logic, so the run was stopped\n")
+            return 1, "".join(lines)
+    return process.wait(), "".join(lines)
+
+
 def simulate(folder, name, text, label):
     """Run ngspice on one deck in the bench folder and return its output, or fail."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     print(f"{label}: simulating {deck.name}", file=sys.stderr, flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
+    returncode, output = run_ngspice(folder, deck.name)
     (folder / f"{name}.log").write_text(output)
-    if failed(result.returncode, output):
+    if failed(returncode, output):
         sys.stdout.write(output)
         raise SystemExit(f"{label}: {deck.name} failed, see {name}.log")
     return output

@@ -15,6 +15,7 @@ Vvddd vddd 0 dc {vddd} pwl(0 0 {t_ramp} {vddd})
 .param dac_unit = 6.5u
 Ibias_cas vcc ib_cas dc 100u pwl(0 0 {t_ramp} 100u)
 Ibias_dac vcc ib_dac dc {dac_unit} pwl(0 0 {t_ramp} {dac_unit})
+Ibias_dc vcc ib_dc dc 8u pwl(0 0 {t_ramp} 8u)
 
 * photodiode, dark
 Cjunction vcc pd_inner 1p
@@ -40,7 +41,21 @@ Xbuffer_d3 d3 0 vddd 0 sg13g2_buf_1
 Xbuffer_d4 d4 0 vddd 0 sg13g2_buf_1
 Xbuffer_d5 d5 vddd vddd 0 sg13g2_buf_1
 
-Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 vcc vddd 0 ib_cas ib_dac frontend
+* DC code 0, as in reset
+Xbuffer_r0 r0 0 vddd 0 sg13g2_buf_1
+Xbuffer_r1 r1 0 vddd 0 sg13g2_buf_1
+Xbuffer_r2 r2 0 vddd 0 sg13g2_buf_1
+Xbuffer_r3 r3 0 vddd 0 sg13g2_buf_1
+Xbuffer_r4 r4 0 vddd 0 sg13g2_buf_1
+Xbuffer_r5 r5 0 vddd 0 sg13g2_buf_1
+Xbuffer_r6 r6 0 vddd 0 sg13g2_buf_1
+Xbuffer_r7 r7 0 vddd 0 sg13g2_buf_1
+Xbuffer_r8 r8 0 vddd 0 sg13g2_buf_1
+Xbuffer_r9 r9 0 vddd 0 sg13g2_buf_1
+
+
+Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 vcc vddd 0
++ ib_cas ib_dac ib_dc frontend
 
 .control
 set num_threads=1

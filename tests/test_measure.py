@@ -188,3 +188,32 @@ def test_startup_missing_node_fails(tmp_path):
     run = run_deck("startup_missing_node.sp", tmp_path)
     assert run.failed
     assert "settle_ns" not in run.figures
+
+
+def test_dac_carries_ideal(tmp_path):
+    run = run_deck("dc_dac_synthetic.sp", tmp_path)
+    assert not run.failed, run.output
+    assert run.figures["range_ua"] == pytest.approx(102.3, rel=1e-6)
+    assert run.figures["first_step_ua"] == pytest.approx(0.1, rel=1e-6)
+    assert run.figures["low_step_ua"] == pytest.approx(0.1, rel=1e-6)
+    assert run.figures["nonmonotonic_steps"] == 0
+    assert abs(run.figures["dnl_min_lsb"]) < 1e-6
+
+
+def test_dac_short_msb_is_nonmonotonic(tmp_path):
+    run = run_deck("dc_dac_synthetic.sp", tmp_path, {"bit9_error": 1.5})
+    assert not run.failed, run.output
+    assert run.figures["nonmonotonic_steps"] == 1
+    assert run.figures["dnl_min_lsb"] == pytest.approx(-0.5 * 1023 / 1021.5 - 1, abs=1e-4)
+
+
+def test_dac_sinking_current_reads_negative(tmp_path):
+    run = run_deck("dc_dac_synthetic.sp", tmp_path, {"polarity": -1})
+    assert not run.failed, run.output
+    assert run.figures["range_ua"] == pytest.approx(-102.3, rel=1e-6)
+
+
+def test_dac_missing_code_fails(tmp_path):
+    run = run_deck("dc_dac_synthetic.sp", tmp_path, {"codes_given": 20})
+    assert run.failed
+    assert "range_ua" not in run.figures
