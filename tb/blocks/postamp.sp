@@ -5,23 +5,32 @@
 
 * supplies
 vcc vcc 0 {vdd}
-vbench bench 0 {vdd}
 
-* TIA output level, 1.3 Vbe of the TIA input device (2 mA in Nx=10)
-iref bench vbe_ref 2m
-xqref vbe_ref vbe_ref 0 0 npn13G2 Nx=10
-erep rep_mid 0 vbe_ref 0 1.3
-etia tia_mid 0 vbe_ref 0 1.3
-vrep rep_src rep_mid dc 0 ac 0.5
-vphoto tia_src tia_mid dc 0 ac 0.5 180
+* real TIA core with its photodiode, whose outputs and cascode string bias the post-amplifier
+* An ideal 2 Vbe + 0.15 V put vcas 0.1 V above the string at fast and 85 C, which hid the Vce
+* that the whole circuit reaches with 100 uA.
+* The core has a supply of its own, so supply_ma stays the post-amplifier's.
+vcc_core vcc_core 0 {vdd}
+iphoto vcc_core pd dc 100n
+cpd vcc_core pd 1p
+rpd pd in 20
+ibias vcc_core ib_cas 100u
+rbias_source vcc_core ib_cas 1meg
+xcore in in rep_in rep_in vcc_core tia_out rep_out vcas vcc_core 0 ib_cas tia_core
+
+* small-signal drive in series with the core outputs
+vrep rep_out rep_src dc 0 ac 0.5
+vphoto tia_out tia_src dc 0 ac 0.5 180
 rsrcp rep_src inp 20
 rsrcn tia_src inn 20
 
-* cascode bias, 2 Vbe + 0.15 V behind 300 Ohm
-ecas cas_mid 0 vbe_ref 0 2
-vcasoff cas_src cas_mid 0.15
-rcas cas_src vcas 300
-ccas vcas 0 2p
+* start near the bias point, because the self-heating HBT models stall from zero
+.nodeset v(in)=0.8 v(rep_in)=0.8 v(tia_out)=1.0 v(rep_out)=1.0 v(vcas)=1.7 v(ib_cas)=1.7
++ v(xcore.xsignal.x)=1.9 v(xcore.xsignal.c1)=0.9 v(xcore.xsignal.c3)=1.8 v(xcore.xsignal.f)=0.8
++ v(xcore.xreplica.x)=1.9 v(xcore.xreplica.c1)=0.9 v(xcore.xreplica.c3)=1.8 v(xcore.xreplica.f)=0.8
++ v(xcore.d1)=0.9 v(xcore.d2)=0.15
+.nodeset v(outp)=1.9 v(outn)=1.9 v(xdut.top)=2.1 v(xdut.colp)=0.8 v(xdut.coln)=0.8
++ v(xdut.emp)=0.19 v(xdut.emn)=0.19 v(xdut.tail)=0.17
 
 xdut inp inn outp outn vcas vcc 0 postamp
 
@@ -65,16 +74,16 @@ let bw_mhz = f3db/1e6
 echo "gain_db = $&gain_db"
 echo "bw_mhz = $&bw_mhz"
 
-* headroom, balanced and with 100 uA on the signal TIA, at both code ends
+* headroom, dark and with 100 uA on the signal TIA, at both code ends
 set vce_max = 0
 set vbc_max = -1
-foreach photo 0 -0.22
+foreach photo 100e-9 100e-6
   foreach dacp 0 409.5e-6
-    alter vphoto dc = $photo
+    alter iphoto dc = $photo
     alter idacp dc = $dacp
     alter idacn dc = 409.5e-6 - $dacp
     op
-    echo "postamp: inn moved $photo V, ioutp $dacp A, outp $&v(outp) V, outn $&v(outn) V"
+    echo "postamp: photocurrent $photo A, ioutp $dacp A, outp $&v(outp) V, outn $&v(outn) V"
     let vce = vector(4)
     let vce[0] = v(outp) - v(xdut.colp)
     let vce[1] = v(outn) - v(xdut.coln)
