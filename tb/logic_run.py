@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # Calibration logic benches in Icarus
-"""Compile rtl/trim_sar.sv with each logic testbench, run it, and print its figure.
+"""Compile the RTL with each logic testbench, run it, and print the figures.
 
 signoff starts this in the project's root, which under a planted fault is a patched
-copy, so the RTL is compiled here from rtl/ and never taken from build/rtl/.
+copy, so the RTL is compiled here from rtl/ and never taken from build/rtl/. A figure
+that several testbenches print is their sum, and a reported figure is printed as read.
 """
 
 import os
@@ -12,10 +13,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-RTL = ["rtl/trim_sar.sv"]
+RTL = ["rtl/trim_sar.sv", "rtl/dc_track.sv", "rtl/frontend_logic.sv"]
 BENCHES = [
-    ("trim_sar_tb", "tb/logic/trim_sar_tb.sv", "failures"),
-    ("trim_sar_reset_tb", "tb/logic/trim_sar_reset_tb.sv", "unknown_outputs"),
+    ("trim_sar_tb", "tb/logic/trim_sar_tb.sv", "failures", ()),
+    ("frontend_logic_tb", "tb/logic/frontend_logic_tb.sv", "failures", ("tracking_code_steps",)),
+    ("trim_sar_reset_tb", "tb/logic/trim_sar_reset_tb.sv", "unknown_outputs", ()),
+    ("frontend_logic_reset_tb", "tb/logic/frontend_logic_reset_tb.sv", "unknown_outputs", ()),
 ]
 
 
@@ -27,8 +30,11 @@ def figure(output, name):
     return int(values[0])
 
 
-def run_bench(top, source, name, folder):
-    """Compile and simulate one testbench, echo its progress and return its figure or None."""
+def run_bench(top, source, name, folder, reported=(), readings=None):
+    """Compile and simulate one testbench, echo its progress and return its figure or None.
+
+    The reported figures found in its output go into readings, a dict, when one is given.
+    """
     binary = folder / f"{top}.vvp"
     print(f"logic: compiling {source} with {' '.join(RTL)}", flush=True)
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *RTL, source],
@@ -43,9 +49,9 @@ def run_bench(top, source, name, folder):
     output = simulated.stdout + simulated.stderr
     (folder / f"{top}.log").write_text(output)
 
-    # Echo progress; the figure is printed once, at the end
+    # Echo progress; the figures are printed once, at the end
     for line in output.splitlines():
-        if not line.startswith(f"{name} ="):
+        if not any(line.startswith(f"{figure_name} =") for figure_name in (name, *reported)):
             print(f"  {line}")
     if simulated.returncode != 0:
         print(f"logic: {top} stopped with exit {simulated.returncode}")
@@ -54,6 +60,12 @@ def run_bench(top, source, name, folder):
     value = figure(output, name)
     if value is None:
         print(f"logic: {top} printed no single count for {name}")
+    for reported_name in reported:
+        reading = figure(output, reported_name)
+        if reading is None:
+            print(f"logic: {top} printed no single count for {reported_name}")
+        elif readings is not None:
+            readings[reported_name] = reading
     return value
 
 
@@ -61,13 +73,26 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
     folder.mkdir(parents=True, exist_ok=True)
 
-    results = [(name, run_bench(top, source, name, folder)) for top, source, name in BENCHES]
+    readings = {}
+    results = [(name, run_bench(top, source, name, folder, reported, readings))
+               for top, source, name, reported in BENCHES]
 
-    # Print the figures that were measured
+    # Sum each figure over its testbenches, and print none that a testbench missed
+    totals = {}
     for name, value in results:
-        if value is not None:
-            print(f"{name} = {value}")
-    return 0 if all(value is not None for _, value in results) else 1
+        if value is None or totals.get(name, 0) is None:
+            totals[name] = None
+        else:
+            totals[name] = totals.get(name, 0) + value
+    for name, total in totals.items():
+        if total is not None:
+            print(f"{name} = {total}")
+    for name, reading in readings.items():
+        print(f"{name} = {reading}")
+
+    expected = sum(len(reported) for *_, reported in BENCHES)
+    complete = all(total is not None for total in totals.values()) and len(readings) == expected
+    return 0 if complete else 1
 
 
 if __name__ == "__main__":

@@ -36,3 +36,18 @@ def test_figure(output, expected):
 def test_run_bench(tmp_path, monkeypatch, case, expected):
     monkeypatch.chdir(ROOT)
     assert run_bench(case, f"{CASES}/{case}.sv", "failures", tmp_path) == expected
+
+
+@pytest.mark.parametrize(
+    "case, expected, readings",
+    [
+        ("logic_reported", 2, {"tracking_code_steps": 17}),
+        ("logic_figure", 3, {}),
+    ],
+)
+def test_reported_figures(tmp_path, monkeypatch, case, expected, readings):
+    monkeypatch.chdir(ROOT)
+    found = {}
+    assert run_bench(case, f"{CASES}/{case}.sv", "failures", tmp_path,
+                     ("tracking_code_steps",), found) == expected
+    assert found == readings
