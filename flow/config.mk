@@ -1,16 +1,18 @@
-# Trim search on the stock OpenROAD flow
+# Front-end logic on the stock OpenROAD flow
 
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 PROJECT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
 
 # design
-export DESIGN_NAME = trim_sar
-export DESIGN_NICKNAME = trim_sar
+export DESIGN_NAME = frontend_logic
+export DESIGN_NICKNAME = frontend_logic
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/trim_sar.sv
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/trim_sar.sv \
+                      $(PROJECT_DIR)/rtl/dc_track.sv \
+                      $(PROJECT_DIR)/rtl/frontend_logic.sv
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE = $(FLOW_DIR)/trim_sar.sdc
+export SDC_FILE = $(FLOW_DIR)/frontend_logic.sdc
 
 # Time the slow and fast Liberty corners in every step, because the flow repairs
 # only the corners it is given. Together they bracket VDDD (1.08 V to 1.32 V).

@@ -1,6 +1,6 @@
-# Trim search constraints
+# Front-end logic constraints
 
-current_design trim_sar
+current_design frontend_logic
 
 # bench clock, 20 MHz with 1 ns edges
 set clk_period 50.0
@@ -28,9 +28,11 @@ set_input_transition 1.0 [get_ports rst_n]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# code lines and done
-# Each code line drives a kit sg13g2_buf_1 ahead of the DAC, and the DAC has
-# five cycles to settle before a decision is used, so half a period is ample.
-set_load 0.01 [get_ports {code[*] done}]
-set_output_delay -clock clk -max 25.0 [get_ports {code[*] done}]
-set_output_delay -clock clk -min 0.0 [get_ports {code[*] done}]
+# code lines, dc_code lines and done
+# Each code line drives a kit sg13g2_buf_1 ahead of the trim DAC, which has five
+# cycles to settle before a decision is used. Each dc_code line drives a level
+# shifter of the DC DAC, whose current the comparator reads a whole period later.
+# Half a period is ample for both.
+set_load 0.01 [get_ports {code[*] dc_code[*] done}]
+set_output_delay -clock clk -max 25.0 [get_ports {code[*] dc_code[*] done}]
+set_output_delay -clock clk -min 0.0 [get_ports {code[*] dc_code[*] done}]

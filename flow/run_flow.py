@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Trim search through the stock OpenROAD flow
+# Front-end logic through the stock OpenROAD flow
 
 import json
 import math
@@ -13,7 +13,7 @@ from pathlib import Path
 PROJECT = Path(__file__).resolve().parent.parent
 CONFIG = PROJECT / "flow" / "config.mk"
 PLATFORM = "ihp-sg13g2"
-DESIGN = "trim_sar"
+DESIGN = "frontend_logic"
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
 CORNERS = ["slow", "fast"]
 

@@ -22,7 +22,7 @@ PLACES = {
 
 
 def folder(work, kind):
-    return work / kind / "ihp-sg13g2" / "trim_sar" / "base"
+    return work / kind / "ihp-sg13g2" / run_flow.DESIGN / "base"
 
 
 def make_work(tmp_path):

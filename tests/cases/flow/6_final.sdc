@@ -1,4 +1,4 @@
-current_design trim_sar
+current_design frontend_logic
 create_clock -name clk -period 50.0000 [get_ports {clk}]
 set_timing_derate -early 0.9500
 set_timing_derate -late 1.0500
