@@ -460,6 +460,56 @@ total, from reset release to DONE       79
 A bit's window sets the trial bit, waits 5 cycles, and then keeps or clears it
 on the majority of 7 consecutive decisions.
 
+DC tracking
+~~~~~~~~~~~
+
+The top ``frontend_logic`` (``rtl/frontend_logic.sv``) holds the search and the
+tracking loop ``dc_track`` (``rtl/dc_track.sv``). The loop is held cleared,
+with dc_code at 0, while reset is asserted and until DONE, so the search and
+its 79 cycles are unchanged. From the edge after DONE it reads the comparator
+on every edge. A decision of 1 means that OUTP sits above OUTN after the
+filter, and it raises dc_code, which sources more current into the replica
+input and lowers OUTP − OUTN.
+
+=============  =========  ======================================================
+Port           Direction  Use
+=============  =========  ======================================================
+clk            input      calibration clock, 20 MHz
+rst_n          input      reset, active low, asynchronous assert
+cmp            input      comparator decision, 1 when OUTP is above OUTN
+code[5:0]      output     trim code d5 .. d0 to the trim DAC, 32 in reset
+done           output     high from the end of the search until the next reset
+dc_code[9:0]   output     code r9 .. r0 to the DC DAC, 0 in reset and in the search
+=============  =========  ======================================================
+
+The loop has two gears. The slow gear adds +1 or −1 for each decision to an
+accumulator, steps dc_code by one code when the sum reaches +64 or −64, and
+clears it. A slow step against the direction of the step before it starts a
+hold of 64 cycles, in which decisions are not summed. The fast gear takes over
+on the fourth decision in a row that agrees, steps every cycle, and doubles its
+step after every four agreeing cycles. The first sign change returns the loop
+to the slow gear with the accumulator cleared.
+
+=================================  ===================
+Agreeing decisions in a row        Step a cycle, codes
+=================================  ===================
+1 to 3                             slow gear
+4 to 7                             1
+8 to 11                            2
+12 to 15                           4
+16 to 19                           8
+20 and more                        16
+=================================  ===================
+
+dc_code stops at 0 and at 1023 and never wraps. The parameters of
+``dc_track`` (SLOW_LIMIT, HOLD_CYCLES, FAST_ENTRY, FAST_DWELL and
+FAST_DOUBLINGS) hold these numbers.
+
+The co-simulation wrapper ``frontend_logic_cosim``
+(``rtl/frontend_logic_cosim.sv``) gives d_cosim one input vector
+``[clk rst_n cmp]`` and one output vector ``[done d5 .. d0 r9 .. r0]``, most
+significant bit first, as ``trim_sar_cosim`` does for the search alone.
+
 Logic testbench
 ~~~~~~~~~~~~~~~
 
@@ -514,6 +564,71 @@ consecutive decisions hold exactly as many wrong ones as the pattern,
 whatever the phase of the search. The figure ``failures`` counts every failed
 check, with one line a failure in the log.
 
+Tracking testbench
+~~~~~~~~~~~~~~~~~~
+
+``tb/logic/frontend_logic_tb.sv`` runs ``frontend_logic`` around a model of
+the analog path in reals and checks every result itself. Each case starts
+with a search from reset, which must take 79 cycles from code 32 with dc_code
+at 0 throughout and land within one code of the model's search, and then lets
+the loop settle dark. The dark level is the mean output over the next judged
+window, with the loop tracking (the trimmed residual itself when the loop
+rests at the floor).
+
+====================  ================================================================
+Model item            Value
+====================  ================================================================
+output                untrimmed offset − 2 mV × (code − 32) + (photocurrent −
+                      0.125 µA × dc_code) × 3.4 mV/µA
+filter                first order, τ = 17.5 ns and, in a second pass of every case,
+                      20 ns, updated in 0.4 ns steps while the pattern runs
+pattern               PRBS-7 (x^7 + x^6 + 1) at 1.25 Gb/s, sampled at 20 MHz, so that
+                      consecutive decisions stay correlated as in the circuit
+comparator            own offset, Gaussian σ = 1 mV cut at ±3 mV, one draw a case,
+                      decision read by the logic one edge later
+decision noise        Gaussian, 0.18 mV rms, one draw a decision
+untrimmed offset      uniform from −20 to +20 mV, one draw a case
+seed                  20251223 for ``$dist_normal`` and ``$random``
+====================  ================================================================
+
+A light case waits until the loop is in the slow gear, changes the light, and
+requires the mean output to come within 3 mV of the dark level within 200
+cycles (10 µs). The judged window then starts and lasts 1016 cycles (four
+periods of the sampled pattern), and its mean output must lie within 3 mV of
+the dark level. The filter has unity gain at DC, so the comparator sees the
+same mean.
+
+======================================  ===============================================
+Case                                    Checked
+======================================  ===============================================
+light 0, 10, 0, 50, 100, 50, 0, 100     acquisition and centring after each step
+and 0 µA
+PRBS-7 of 0 to 20, 80 to 100 and 0 to   acquisition of the steady mean from dark, then
+100 µA                                  centring with the pattern on top of it
+floor                                   the untrimmed offset lies 1.5 mV beyond the
+                                        trim range, so the search ends at code 0 with
+                                        the output below the threshold; dc_code stays
+                                        0 for 1616 cycles, follows 50 µA, and is back
+                                        at 0, without wrapping, 200 cycles after the
+                                        light goes off
+ceiling                                 at 140 µA dc_code reaches 1023 within 200
+                                        cycles and holds it for 1016 cycles, then the
+                                        step back to dark is acquired and centred
+reset while tracking                    reset with 50 µA tracked clears dc_code at
+                                        once, the search runs again from code 32 under
+                                        the light, and the loop brings the output
+                                        within 3 mV of the threshold within 200 cycles
+                                        of DONE
+======================================  ===============================================
+
+Every case runs at both time constants. Every failed check adds one to
+``failures``, which the runner adds to that of the search testbench. The bench
+also prints ``tracking_code_steps``, the number of cycles on which dc_code
+moved within the judged windows of the light steps and the patterns (22
+windows of 1016 cycles). It is a reported figure and fails nothing. Each
+progress line gives the acquisition time, the centring, the lowest and highest
+output in the window, and the steps.
+
 Reset test
 ~~~~~~~~~~
 
@@ -528,52 +643,69 @@ at cycle 79. The figure ``unknown_outputs`` counts an output once for every
 sample at which it has any x or z bit, over 303 samples of the two outputs.
 The test stops with an error if it takes any other number of samples.
 
+``tb/logic/frontend_logic_reset_tb.sv`` does the same to ``frontend_logic``
+four times: from power-up, while tracking with cmp released at 1 (so that
+dc_code rises after DONE), in the middle of a search, and while tracking
+varying decisions. It samples 1 ns after each release and at the next 200
+falling edges, which run 121 cycles into the tracking, and it counts every
+output bit that is x or z: done, the six code bits and the ten dc_code bits,
+over 804 samples. The runner adds the two counts into ``unknown_outputs``.
+
 Running the benches
 ~~~~~~~~~~~~~~~~~~~
 
-``tb/logic_run.py`` compiles ``rtl/trim_sar.sv`` with each testbench,
-runs it, and prints ``failures`` and ``unknown_outputs``. It exits non-zero
-when a testbench fails to compile, stops with an error, or prints its figure
-other than once as a whole number. It compiles from ``rtl/`` on every run,
-never from ``build/rtl``, so the planted fault ``trial_bit_level`` (the bit
-decision's arms swapped) reaches it. You can run it with ``make logic`` or
-``signoff sim signoff/frontend.toml logic``. It takes about 2 s.
+``tb/logic_run.py`` compiles ``rtl/trim_sar.sv``, ``rtl/dc_track.sv`` and
+``rtl/frontend_logic.sv`` with each testbench, runs it, and prints
+``failures`` and ``unknown_outputs``, each summed over the testbenches that
+print it, and then ``tracking_code_steps``. It exits non-zero, and leaves out
+a figure, when a testbench fails to compile, stops with an error, or prints a
+figure other than once as a whole number. It compiles from ``rtl/`` on every
+run, never from ``build/rtl``, so the planted faults ``trial_bit_level`` (the
+bit decision's arms swapped) and ``tracking_sign`` (the tracking step's arms
+swapped) reach it. You can run it with ``make logic`` or ``signoff sim
+signoff/frontend.toml logic``. It takes about 7 s.
 
 The figures below come from ``signoff sim signoff/frontend.toml logic`` in
-this tree, and in a copy with ``tests/faults/trial_bit_level.patch`` applied
-(``patch -p1``). The fault also failed ``logic_bench`` with 1052 failures in
-the planted run of ``signoff run signoff/frontend.toml --only faults``.
+this tree, and in copies with ``tests/faults/trial_bit_level.patch`` or
+``tests/faults/tracking_sign.patch`` applied (``patch -p1``).
 
-===========  ===============  =====  ====  ==========
-Row          Figure           Limit  RTL   With fault
-===========  ===============  =====  ====  ==========
-logic_bench  failures         0      0     1052
-logic_reset  unknown_outputs  0      0     0
-===========  ===============  =====  ====  ==========
+===================  ===================  =====  ====  ===============  =============
+Row                  Figure               Limit  RTL   trial_bit_level  tracking_sign
+===================  ===================  =====  ====  ===============  =============
+logic_bench          failures             0      0     1112             90
+logic_reset          unknown_outputs      0      0     0                0
+(reported)           tracking_code_steps         9758  5818             0
+===================  ===================  =====  ====  ===============  =============
+
+The tracking cases acquire within 78 cycles at most and centre within
+1.48 mV, the worst being the floor case, whose dark level is its residual
+1.5 mV below the threshold. See the design notes for the step count.
 
 Logic flow
 ----------
 
-The search logic ``trim_sar`` (``rtl/trim_sar.sv``) goes through the stock
+The front-end logic ``frontend_logic`` (``rtl/frontend_logic.sv`` with
+``rtl/trim_sar.sv`` and ``rtl/dc_track.sv``) goes through the stock
 OpenROAD-flow-scripts flow on the ihp-sg13g2 platform, from synthesis to a
 routed, filled layout. The routed logic is not part of the drawn analog core,
 and its GDS stays in the work folder. The flow is set up by these files:
 
-=====================  =============================================================
-File                   Content
-=====================  =============================================================
-flow/config.mk         design, corners, floorplan, clock tree, repair and seed
-flow/trim_sar.sdc      clock, port delays, loads and the 5% derate
-flow/make_tracks.tcl   routing tracks on the cell grid (0.48 µm by 0.42 µm)
-flow/fastroute.tcl     global routing layers Metal2 to Metal5, adjustment 0.3
-flow/corner_slack.tcl  worst setup and hold slack of each corner, after extraction
-flow/run_flow.py       runs the flow stage by stage and prints the figures
-=====================  =============================================================
+=======================  =============================================================
+File                     Content
+=======================  =============================================================
+flow/config.mk           design, corners, floorplan, clock tree, repair and seed
+flow/frontend_logic.sdc  clock, port delays, loads and the 5% derate
+flow/make_tracks.tcl     routing tracks on the cell grid (0.48 µm by 0.42 µm)
+flow/fastroute.tcl       global routing layers Metal2 to Metal5, adjustment 0.3
+flow/corner_slack.tcl    worst setup and hold slack of each corner, after extraction
+flow/run_flow.py         runs the flow stage by stage and prints the figures
+=======================  =============================================================
 
 ``make flow`` runs it in ``build/flow``, and ``signoff sim
 signoff/frontend.toml flow`` runs the bench ``flow`` in the run folder. Each
 run starts from an empty work folder with the detailed router's seed fixed
-(``OR_SEED = 1``) and three threads, and takes about 70 s. No file of the
+(``OR_SEED = 1``). It uses three threads unless NUM_CORES is set, and takes
+about 190 s with ``NUM_CORES=1``, of which detailed routing takes 108 s. No file of the
 flow or the PDK is changed. The script fails, and prints no figure, when a
 stage fails or when a metric, a report or the derate in the final constraints
 is missing or cannot be read.
@@ -589,8 +721,9 @@ Constraints
 The constraints follow the analog surroundings of the logic. The clock comes
 from the bench, and the comparator is clocked by the same edge on which the
 logic reads the previous decision. The code lines drive the kit buffers
-(sg13g2_buf_1) ahead of the DAC, whose current is used no earlier than five
-cycles after a trial bit changes.
+(sg13g2_buf_1) ahead of the trim DAC, whose current is used no earlier than
+five cycles after a trial bit changes. The dc_code lines drive the DC DAC's
+level shifters, whose current the comparator reads a whole period later.
 
 ============  ===================================================================
 Port          Constraint
@@ -600,6 +733,7 @@ cmp           driven by sg13g2_inv_1, input delay 0.2 ns to 25 ns
 rst_n         1 ns input transition, at most 10 ns to every register, no removal check
 code[5:0]     10 fF load, output delay 0 to 25 ns
 done          10 fF load, output delay 0 to 25 ns
+dc_code[9:0]  10 fF load, output delay 0 to 25 ns
 all paths     timing derate 0.95 early and 1.05 late, on cells and nets
 ============  ===================================================================
 
@@ -611,30 +745,29 @@ rather than a clocked input delay.
 Results
 ~~~~~~~
 
-The figures below come from ``signoff sim signoff/frontend.toml flow -j 3``
-and from ``make flow``, which gave the same figures. The slack is read after
+The figures below come from ``NUM_CORES=1 python3 flow/run_flow.py`` (the
+script behind ``make flow``) on the front-end logic. The slack is read after
 the final extraction, at each corner with the 5% derate. The violation count
 is that of the detailed router after its last iteration.
 
 ==============================  ======================================
 Figure                          Value
 ==============================  ======================================
-standard cells (without fill)   128, of which 25 flip-flops
-cell area                       2249.9 µm²
-core area                       6515.5 µm²
-die                             117.5 µm × 117.5 µm
-setup slack, slow               8.5623 ns
-setup slack, fast               9.4041 ns
-hold slack, slow                0.3775 ns
-hold slack, fast                0.1265 ns
+standard cells (without fill)   483, of which 57 flip-flops
+cell area                       7016.3 µm²
+core area                       21865.3 µm²
+die                             184.0 µm × 184.0 µm
+setup slack, slow               8.4813 ns
+setup slack, fast               9.3746 ns
+hold slack, slow                0.3943 ns
+hold slack, fast                0.1315 ns
 routing violations              0
 ==============================  ======================================
 
-The worst setup path is the reset bound of 10 ns (the reset buffer tree at
-the slow corner), and the clocked paths have 23.6 ns of setup slack. After
-the clock tree was built, the flow found four endpoints short of hold with its
-0.1 ns margin and inserted two hold buffers. The worst hold path is a
-register's own feedback loop at the fast corner.
+The worst setup path is the reset bound of 10 ns, from rst_n to a dc_code
+register at the slow corner. The worst hold path is the search's own trial
+register chain at the fast corner. The search alone gave 128 cells, 25 of
+them flip-flops, with 8.5623 ns of setup and 0.1265 ns of hold slack.
 
 Model
 -----

@@ -366,6 +366,44 @@ Last reset cut after DONE
    no cut fell on cycle 1. The wait is now one edge shorter, and every cut
    lands on cycles 1 to 78 while DONE is low.
 
+Tracking logic
+--------------
+
+The figures below come from ``signoff sim signoff/frontend.toml logic`` in
+this tree, or from ``tb/logic/frontend_logic_tb.sv`` compiled by ``iverilog
+-g2012`` with the RTL and a copy of ``rtl/dc_track.sv`` whose parameter was
+changed, and run by ``vvp -n``.
+
+Unknown test of a concatenation
+   The first run of the tracking testbench ended every search at code 0 and
+   left dc_code at 0 in the dark. Its comparator model updated the filter
+   under ``if (!$isunknown({code, dc_code}))``, which Icarus 13 takes as false
+   while both vectors are known, so the filter never moved from 0 mV. Each
+   vector is now tested alone.
+
+Run counter too narrow for a later entry
+   With FAST_ENTRY at 48 the count of agreeing decisions has to reach 64,
+   which a 6-bit counter wraps to 0, so the fast gear never reached its
+   largest step and 48 checks failed. The counter width now follows from the
+   parameters.
+
+Fast gear dither while centred
+   The fast gear as specified, entered on the fourth agreeing decision, meets
+   every case of the testbench (0 failures, acquisition within 78 cycles,
+   centring within 1.48 mV), so it is kept. It moves dc_code on 9758 of the
+   22352 judged cycles, though. The decision noise (0.18 mV rms) is below
+   half a code (0.43 mV), so within a code of the threshold four decisions
+   in a row agree most of the time, and the fast gear then steps on the edge
+   after the decision that would have stopped it. The output swings by
+   about ±1.5 mV under steady light and from −3.7 to +6.1 mV with the 0 to
+   20 µA pattern. Entered on 32 agreeing decisions (FAST_ENTRY = 32), which
+   is more than a centred, filtered and sampled PRBS-7 gives in a row, the
+   same testbench counts 0 failures, 1117 steps, at most one step in each
+   pattern window, acquisition within 106 cycles and centring within
+   1.54 mV. That change is one parameter. It needs a decision against the
+   DC loop section of the architecture, whose rule does not fail a case
+   here.
+
 Logic flow
 ----------
 

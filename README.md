@@ -85,10 +85,10 @@ with it.
 | `make` | checks the tools and the PDK, sets up `build/venv`, builds the co-simulated logic, draws the TIA core into `build/gds`, and runs the whole circuit at the typical corner, printing its figures |
 | `make test` | the same set-up and build, then the unit tests of the measurement code and `signoff run` on every configuration in `signoff/` |
 | `make unit` | the set-up, the build, the core's extraction (`signoff extract`, whose net names the benches use) and the unit tests |
-| `make logic` | the calibration logic's own testbench and its reset test in Icarus, compiled from `rtl/`, printing `failures` and `unknown_outputs` (logs in `build/logic`) |
+| `make logic` | the front-end logic's own testbenches (the search, and the search with the tracking loop under light) and their reset tests in Icarus, compiled from `rtl/`, printing `failures`, `unknown_outputs` and the reported `tracking_code_steps` (logs in `build/logic`) |
 | `make gds` | draws the TIA core into `build/gds/tia_core.gds` (part of `make`); `make plot` also redraws `doc/tia_core_layout.png` |
 | `make robustness` | the convergence sweep, outside CI: cal (ten samples) and frontend at tt, slow, fast and two crossings, listing the runs that the simulator voided (about 45 minutes on the extracted core with `python3 tb/robustness.py -j 6`, the run recorded in `doc/design_notes.rst`) |
-| `make flow` | runs the logic through the stock OpenROAD flow in `build/flow` at the slow and fast corners with a 5% derate, and prints the worst setup and hold slack and the routing violations (about 70 s); `make test` runs the same script as the `flow` bench of `signoff/frontend.toml` |
+| `make flow` | runs the front-end logic through the stock OpenROAD flow in `build/flow` at the slow and fast corners with a 5% derate, and prints the worst setup and hold slack and the routing violations (about 190 s with `NUM_CORES=1`); `make test` runs the same script as the `flow` bench of `signoff/frontend.toml` |
 | `make noise-spectrum` | runs the `model` bench at tt and copies its spectrum (the transistors' input-noise density beside the model's terms) to `build/model/noise_spectrum.csv` |
 | `make dac-linearity` | all 64 codes of the DAC into the post-amplifier on transistors at tt, over ten mismatch samples (`model/records.toml`) |
 | `make trim-record` | the DAC runs, the comparator's offset (20 mismatch samples) and noise, then the trimmed-offset distribution of 10,000 parts from the model into `build/model/trim_record.txt`; it takes the untrimmed spread from the cal runs of a `signoff run` (`CAL_RUN`, by default `build/signoff/frontend`) |
@@ -117,14 +117,20 @@ python3, python3-venv, ca-certificates) when they are missing, and then runs
 
 The logic `trim_sar` (`rtl/trim_sar.sv`) takes clk, rst_n (asynchronous
 assert, synchronised release) and cmp, and gives code[5:0] and done. Each
-reset starts from code 32, and the search takes 79 cycles.
+reset starts from code 32, and the search takes 79 cycles. The top
+`frontend_logic` (`rtl/frontend_logic.sv`) holds the search and the DC
+tracking loop `dc_track` (`rtl/dc_track.sv`), which gives dc_code[9:0] for the
+DC DAC at the replica input. dc_code is 0 in reset and during the search, and
+after DONE it follows the comparator. The whole-circuit benches still
+co-simulate the search alone through `rtl/trim_sar_cosim.sv`, and
+`rtl/frontend_logic_cosim.sv` is the wrapper of the top.
 
 ## Contents
 
 | Folder | Content |
 | --- | --- |
 | spice/ | one subcircuit a file, with the reason for each size beside its device |
-| rtl/ | the search logic and its co-simulation wrapper |
+| rtl/ | the search logic, the DC tracking loop, their top and the co-simulation wrappers |
 | tb/ | ngspice benches, their measurement includes, the co-simulation include, the block benches, and the logic testbenches under tb/logic/ with their runner |
 | design/ | the npn13G2 and sg13_hv tables, the script that chose Q1 and the one that sets the rsil unit lengths |
 | layout/ | the KLayout script that draws the TIA core, and the one that draws its picture |
