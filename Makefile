@@ -36,7 +36,7 @@ $(VENV)/ready: requirements.txt
 
 build: build/rtl/frontend_logic.vvp gds
 
-build/rtl/frontend_logic.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
+build/rtl/frontend_logic.vvp: rtl/trim_sar.sv rtl/dc_track.sv rtl/frontend_logic.sv rtl/frontend_logic_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 

@@ -486,19 +486,22 @@ The loop has two gears. The slow gear adds +1 or −1 for each decision to an
 accumulator, steps dc_code by one code when the sum reaches +64 or −64, and
 clears it. A slow step against the direction of the step before it starts a
 hold of 64 cycles, in which decisions are not summed. The fast gear takes over
-on the fourth decision in a row that agrees, steps every cycle, and doubles its
+on the 32nd decision in a row that agrees, steps every cycle, and doubles its
 step after every four agreeing cycles. The first sign change returns the loop
-to the slow gear with the accumulator cleared.
+to the slow gear with the accumulator cleared. A centred, filtered and sampled
+PRBS-7 gives at most 14 agreeing decisions in a row, so the fast gear stays out
+of the data once the loop is centred (entered on the fourth, it stepped on 9758
+of 22352 judged cycles of the testbench).
 
 =================================  ===================
 Agreeing decisions in a row        Step a cycle, codes
 =================================  ===================
-1 to 3                             slow gear
-4 to 7                             1
-8 to 11                            2
-12 to 15                           4
-16 to 19                           8
-20 and more                        16
+1 to 31                            slow gear
+32 to 35                           1
+36 to 39                           2
+40 to 43                           4
+44 to 47                           8
+48 and more                        16
 =================================  ===================
 
 dc_code stops at 0 and at 1023 and never wraps. The parameters of
@@ -508,7 +511,7 @@ FAST_DOUBLINGS) hold these numbers.
 The co-simulation wrapper ``frontend_logic_cosim``
 (``rtl/frontend_logic_cosim.sv``) gives d_cosim one input vector
 ``[clk rst_n cmp]`` and one output vector ``[done d5 .. d0 r9 .. r0]``, most
-significant bit first, as ``trim_sar_cosim`` does for the search alone.
+significant bit first.
 
 Logic testbench
 ~~~~~~~~~~~~~~~

@@ -121,9 +121,8 @@ reset starts from code 32, and the search takes 79 cycles. The top
 `frontend_logic` (`rtl/frontend_logic.sv`) holds the search and the DC
 tracking loop `dc_track` (`rtl/dc_track.sv`), which gives dc_code[9:0] for the
 DC DAC at the replica input. dc_code is 0 in reset and during the search, and
-after DONE it follows the comparator. The whole-circuit benches still
-co-simulate the search alone through `rtl/trim_sar_cosim.sv`, and
-`rtl/frontend_logic_cosim.sv` is the wrapper of the top.
+after DONE it follows the comparator. The whole-circuit benches co-simulate
+the top through its wrapper `rtl/frontend_logic_cosim.sv`.
 
 ## Contents
 
