@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import run_deck
+from conftest import CASES, ROOT, run_deck, run_text
 
 BOLTZMANN = 1.380649e-23
 
@@ -217,3 +217,63 @@ def test_dac_missing_code_fails(tmp_path):
     run = run_deck("dc_dac_synthetic.sp", tmp_path, {"codes_given": 20})
     assert run.failed
     assert "range_ua" not in run.figures
+
+
+def test_receiver_clean(tmp_path):
+    run = run_deck("receiver_synthetic.sp", tmp_path)
+    assert not run.failed, run.output
+    assert run.figures["errors"] == 0
+    assert run.figures["bit_errors"] == 0
+    assert run.figures["dark_mv"] == pytest.approx(-0.5, abs=0.01)
+    assert run.figures["centring_mv"] == pytest.approx(1.0, abs=0.02)
+    assert run.figures["eye_opening_mv"] == pytest.approx(200, abs=1)
+    assert run.figures["code_first"] == 37
+    assert run.figures["power_mw"] == pytest.approx(25 + 1.2, rel=1e-3)
+    assert run.figures["la_power_mw"] == pytest.approx(10, rel=1e-3)
+
+
+@pytest.mark.parametrize("tau, expected_us", [(0.3e-6, 0.3e-6 * 2.81 * 1e6), (0.6e-6, 0.6e-6 * 2.81 * 1e6)])
+def test_receiver_acquisition_time(tmp_path, tau, expected_us):
+    # 50 mV decays to 3 mV after tau * ln(50/3) = 2.81 tau; windows of 203.2 ns every 100 ns
+    run = run_deck("receiver_synthetic.sp", tmp_path, {"tau": tau})
+    assert not run.failed, run.output
+    assert run.figures["acquisition_us"] == pytest.approx(expected_us, abs=0.25)
+
+
+@pytest.mark.parametrize("params, errors", [
+    ({"centring": 4e-3}, 1),
+    ({"centring": -4e-3}, 1),
+    ({"tau": 4e-6}, 1),
+    ({"los_early": 20e-9}, 1),
+])
+def test_receiver_errors_count(tmp_path, params, errors):
+    run = run_deck("receiver_synthetic.sp", tmp_path, params)
+    assert not run.failed, run.output
+    assert run.figures["errors"] == errors
+
+
+def test_receiver_inverted_output_fails(tmp_path):
+    # at its best latency an inverted PRBS-7 still disagrees on about half of the bits
+    run = run_deck("receiver_synthetic.sp", tmp_path, {"polarity": -1})
+    assert not run.failed, run.output
+    assert run.figures["bit_errors"] >= 60
+
+
+def test_receiver_latency_beyond_half_bit(tmp_path):
+    run = run_deck("receiver_synthetic.sp", tmp_path, {"latency": 1.1e-9})
+    assert not run.failed, run.output
+    assert run.figures["bit_errors"] == 0
+
+
+def test_receiver_without_done_counts(tmp_path):
+    run = run_deck("receiver_synthetic.sp", tmp_path, {"done_present": 0})
+    assert run.figures["errors"] >= 1
+
+
+def test_receiver_missing_output_fails(tmp_path):
+    text = (CASES / "receiver_synthetic.sp").read_text().replace("$ROOT", str(ROOT))
+    text = text.replace("Blan la_outn 0", "Blan la_outn_elsewhere 0")
+    run = run_text("receiver_missing.sp", text, tmp_path)
+    # the bench command fails a run on its first error line, whatever was printed after it
+    assert run.failed
+    assert "la_outn" in run.output

@@ -1,5 +1,6 @@
 * Receiver figures
-* Takes the nodes vddd, rst_n, done, d0 .. d5, r0 .. r9, outp, outn, la_outp, la_outn and los,
+* Takes the nodes vddd, rst_n, done, d0 .. d5, la_outp, la_outn and los, the vectors outp and
+* outn (the post-amplifier outputs),
 * the supply sources vvcc, vvddd and vvcc_la, and the deck's schedule: the control variable
 * calibrations lists the calibrations, the k-th released at t_release_k and read at its
 * deadline t_check_k (100 clock cycles); the dark level of OUTP - OUTN is averaged from
@@ -10,7 +11,7 @@
 .control
 meas tran vddd_level avg v(vddd) from=0 to=10n > /dev/null
 let vth = vddd_level / 2
-let out_diff = v(outp) - v(outn)
+let out_diff = outp - outn
 let la_diff = v(la_outp) - v(la_outn)
 let errors = 0
 
@@ -64,31 +65,40 @@ meas tran dark_level avg out_diff from=$&t_dark_from to=$&t_dark_to > /dev/null
 let dark_mv = dark_level * 1e3
 
 * light segments
-* Acquisition ends at the last 200 ns mean of OUTP - OUTN outside 3 mV of the dark level
-* before the pattern starts. A segment still outside at its end reads its full length.
+* Acquisition ends at the last mean over two pattern periods (203.2 ns) of OUTP - OUTN
+* outside 3 mV of the dark level before the judged pattern starts, taken every 100 ns. A
+* segment still outside at its end reads its full length.
 let bit_count = length(prbs_bits)
 let centring_worst = 0
 let acquisition_worst = 0
-let eye_worst = 10
+let eye_worst = 1e6
 let bit_errors = 0
 foreach segment $segments
   let t_light_now = t_light_$segment
   let t_prbs_now = t_prbs_$segment
   let t_settled = t_light_now
   let t_window = t_light_now
-  while t_window + 200n le t_prbs_now
+  let window_length = 2 * bit_count * t_bit
+  let outside = 0
+  while t_window + window_length le t_prbs_now
     unlet window_mean
-    let t_window_end = t_window + 200n
+    let t_window_end = t_window + window_length
     meas tran window_mean avg out_diff from=$&t_window to=$&t_window_end > /dev/null
-    if abs(window_mean - dark_level) gt 3m
-      let t_settled = t_window + 200n
+    let outside = abs(window_mean - dark_level) gt 3m
+    if outside
+      let t_settled = t_window_end
     end
     let t_window = t_window + 100n
   end
   let acquisition_us = (t_settled - t_light_now) * 1e6
-  if acquisition_us gt 10
-    echo "receiver miss: segment $segment acquired in $&acquisition_us us"
+  if outside
+    echo "receiver miss: segment $segment not acquired by its pattern, $&acquisition_us us after the light"
     let errors = errors + 1
+  else
+    if acquisition_us gt 10
+      echo "receiver miss: segment $segment acquired in $&acquisition_us us"
+      let errors = errors + 1
+    end
   end
   if acquisition_us gt acquisition_worst
     let acquisition_worst = acquisition_us
