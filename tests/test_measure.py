@@ -100,6 +100,81 @@ def test_phase_margin_worst_of_two(tmp_path, p2_sig, p2_rep):
     assert abs(signal - replica) > 5
 
 
+@pytest.mark.parametrize("sign_sig, sign_rep", [(-1, 1), (1, -1)], ids=["signal", "replica"])
+def test_phase_margin_positive_feedback_fails(tmp_path, sign_sig, sign_rep):
+    run = run_deck("stb_two_loops.sp", tmp_path, {"sign_sig": sign_sig, "sign_rep": sign_rep})
+    assert "phase_margin_deg" not in run.figures
+    assert "not that of negative feedback" in run.output
+    wrong = "phase_margin_sig_deg" if sign_sig < 0 else "phase_margin_rep_deg"
+    right = "phase_margin_rep_deg" if sign_sig < 0 else "phase_margin_sig_deg"
+    assert wrong not in run.figures
+    assert right in run.figures
+
+
+# limiting amplifier
+
+def bandpass(f, a0=300, f_low=200e3, f_high=2e9):
+    s_low = 1j * f / f_low
+    return a0 * abs(s_low / (1 + s_low) / (1 + 1j * f / f_high))
+
+
+def crossing(response, reference, low, high, rising):
+    """Return the frequency between low and high where response crosses reference - 3 dB."""
+    grid = np.logspace(math.log10(low), math.log10(high), 200001)
+    level = 20 * np.log10([response(f) for f in grid]) - reference
+    index = np.argmax(level > -3) if rising else np.argmax(level < -3)
+    return grid[index]
+
+
+def test_limiting_amp_figures(tmp_path):
+    run = run_deck("limiting_amp_synthetic.sp", tmp_path)
+    assert not run.failed, run.output
+    reference = 20 * math.log10(bandpass(100e6))
+    assert run.figures["gain_db"] == pytest.approx(reference, abs=0.01)
+    assert reference == pytest.approx(49.54, abs=0.01)
+    assert run.figures["bw_mhz"] == pytest.approx(crossing(bandpass, reference, 100e6, 1e11, False) / 1e6, rel=3e-3)
+    assert run.figures["corner_khz"] == pytest.approx(crossing(bandpass, reference, 10, 100e6, True) / 1e3, rel=3e-3)
+    assert run.figures["input_ff"] == pytest.approx(50.0, rel=1e-3)
+    assert run.figures["input_kohm"] == pytest.approx(20.0, rel=1e-3)
+    assert run.figures["phase_margin_deg"] == pytest.approx(loop_margin(100, 1e3, 1e6, 1e3, 10), abs=0.2)
+    assert run.figures["vce_max_v"] == pytest.approx(1.7, abs=1e-6)
+    assert run.figures["swing_mv"] == pytest.approx(600.0, abs=0.1)
+    assert run.figures["rise_ps"] == pytest.approx(60.0, abs=1.0)
+    assert run.figures["fall_ps"] == pytest.approx(90.0, abs=1.0)
+    assert run.figures["edge_ps"] == pytest.approx(90.0, abs=1.0)
+    assert run.figures["offset_mv"] == pytest.approx(7.0, abs=0.01)
+    assert run.figures["power_mw"] == pytest.approx(6.25, rel=1e-6)
+
+
+@pytest.mark.parametrize("rise, fall", [(150e-12, 100e-12), (100e-12, 150e-12)])
+def test_limiting_amp_slower_edge(tmp_path, rise, fall):
+    run = run_deck("limiting_amp_synthetic.sp", tmp_path, {"rise": rise, "fall": fall})
+    assert not run.failed, run.output
+    assert run.figures["rise_ps"] == pytest.approx(0.6 * rise * 1e12, abs=1.0)
+    assert run.figures["fall_ps"] == pytest.approx(0.6 * fall * 1e12, abs=1.0)
+    assert run.figures["edge_ps"] == pytest.approx(90.0, abs=1.0)
+
+
+def test_limiting_amp_offset_magnitude(tmp_path):
+    run = run_deck("limiting_amp_synthetic.sp", tmp_path, {"settled": -0.012})
+    assert not run.failed, run.output
+    assert run.figures["offset_mv"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_limiting_amp_positive_feedback_has_no_margin(tmp_path):
+    run = run_deck("limiting_amp_synthetic.sp", tmp_path, {"loop_sign": -1})
+    assert not run.failed, run.output
+    assert "phase_margin_deg" not in run.figures
+    assert "not that of negative feedback" in run.output
+
+
+def test_limiting_amp_no_edge_fails(tmp_path):
+    run = run_deck("limiting_amp_synthetic.sp", tmp_path, {"first_edge": 20e-9})
+    assert run.failed
+    assert "edge_ps" not in run.figures
+    assert run.figures["swing_mv"] == 0
+
+
 # calibration
 
 def test_calibration_figures(tmp_path):

@@ -58,10 +58,12 @@ foreach la_sweep $la_dc_plots
     let la_vce = vecmax(v($la_collectors[$&index]) - v($la_emitters[$&index]))
     if la_vce gt $la_vce_max
       set la_vce_max = "$&la_vce"
+      set la_vce_worst = "$la_collectors[$&index] to $la_emitters[$&index]"
     end
     let index = index + 1
   end
 end
+echo "limiting_amp: largest Vce from $la_vce_worst"
 echo "vce_max_v = $la_vce_max"
 
 * limited swing and the slower 20 to 80% edge, over the judged window

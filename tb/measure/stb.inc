@@ -26,11 +26,31 @@ meas ac phase_sig find loop_sig_phase at=unity_sig > /dev/null
 meas ac phase_rep find loop_rep_phase at=unity_rep > /dev/null
 let margin_sig = 180 + phase_sig
 let margin_rep = 180 + phase_rep
-let phase_margin_deg = margin_sig
-if margin_rep lt margin_sig
-  let phase_margin_deg = margin_rep
+
+* A loop of the wrong sign has its low-frequency phase near 180 degrees, where 180 plus the
+* phase at unity gain would read as a wide margin. Print no margin for such a loop.
+let low_sig_phase = loop_sig_phase[0]
+let low_rep_phase = loop_rep_phase[0]
+let sign_errors = 0
+if real(loop_sig[0]) le 0
+  echo "signal loop: low-frequency phase $&low_sig_phase deg is not that of negative feedback, no phase margin"
+  let sign_errors = sign_errors + 1
+else
+  echo "phase_margin_sig_deg = $&margin_sig"
 end
-echo "phase_margin_sig_deg = $&margin_sig"
-echo "phase_margin_rep_deg = $&margin_rep"
-echo "phase_margin_deg = $&phase_margin_deg"
+if real(loop_rep[0]) le 0
+  echo "replica loop: low-frequency phase $&low_rep_phase deg is not that of negative feedback, no phase margin"
+  let sign_errors = sign_errors + 1
+else
+  echo "phase_margin_rep_deg = $&margin_rep"
+end
+
+* worst of the two loops
+if sign_errors eq 0
+  let phase_margin_deg = margin_sig
+  if margin_rep lt margin_sig
+    let phase_margin_deg = margin_rep
+  end
+  echo "phase_margin_deg = $&phase_margin_deg"
+end
 .endc

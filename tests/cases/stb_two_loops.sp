@@ -1,9 +1,11 @@
 Two loops of known loop gain, each with a second pole
-* loop gain a0 * rin / (rin + rout) / ((1 + s/p1) (1 + s/p2))
+* loop gain a0 * rin / (rin + rout) / ((1 + s/p1) (1 + s/p2)), of sign sign_sig or sign_rep
 .param a0_sig = 100
+.param sign_sig = 1
 .param p2_sig = 300e6
 .param rout_sig = 10
 .param a0_rep = 200
+.param sign_rep = 1
 .param p2_rep = 100e6
 .param rout_rep = 1k
 .param p1 = 1e6
@@ -14,7 +16,7 @@ Two loops of known loop gain, each with a second pole
 
 * signal loop
 Rin_sig sig_in 0 {rin}
-Egain_sig x1 0 sig_in 0 {-a0_sig}
+Egain_sig x1 0 sig_in 0 {-sign_sig * a0_sig}
 R1_sig x1 x2 1k
 C1_sig x2 0 {1 / (twopi * 1e3 * p1)}
 Ebuffer_sig x3 0 x2 0 1
@@ -27,7 +29,7 @@ Iprobe_sig 0 sig_in dc 0 ac {ia}
 
 * replica loop
 Rin_rep rep_in 0 {rin}
-Egain_rep y1 0 rep_in 0 {-a0_rep}
+Egain_rep y1 0 rep_in 0 {-sign_rep * a0_rep}
 R1_rep y1 y2 1k
 C1_rep y2 0 {1 / (twopi * 1e3 * p1)}
 Ebuffer_rep y3 0 y2 0 1
