@@ -34,7 +34,7 @@ xr1tail t1 gnd gnd rppd w=8u l=3.6u
 * offset transconductor on the stage 1 loads
 * An nmos pair draws no gate current through the megohm filter. fbp high sinks more from s1p,
 * which lowers outp: negative feedback.
-xmcp s1p fbp tc gnd sg13_hv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; weak inversion, about 2.4 mS at 0.2 mA
+xmcp s1p fbp tc gnd sg13_hv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; w=40u keeps 0.2 mA a side in weak inversion
 xmcn s1n fbn tc gnd sg13_hv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xqctail tc ib_la tct gnd npn13G2 Nx=4  ; 0.4 mA corrects about 35 mV at the input
 xrctail tct gnd gnd rppd w=4u l=3.6u
