@@ -121,6 +121,128 @@ Kickback figure mixed with gain and offset
    charge under mismatch. The comparator bench fits and removes both and
    prints them as ``input_gain`` and ``static_residual_uv``.
 
+Limiting amplifier
+------------------
+
+The limiting amplifier (``spice/limiting_amp.spice``) has four cascoded
+npn13G2 pairs of about 12.8 dB each, with an emitter follower between
+stages. The first pair takes the post-amplifier outputs directly, because
+their common mode (1.8 to 2.1 V) leaves no room for a follower and a tail
+below it. The offset loop takes OUTP and OUTN through 1.4 MΩ of rppd a side
+into 20 pF of cap_cmim across the pair of nodes, and an sg13_hv_nmos pair
+steers up to 0.4 mA between the first stage's loads. The figures below come
+from ``signoff sim signoff/frontend.toml limiting_amp --corner CORNER -j 2``
+on the design as it stood then, unless another command is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - gain at 100 MHz (dB)
+     - 50.97
+     - 53.82
+     - 44.85
+   * - -3 dB bandwidth (MHz)
+     - 3248
+     - 2985
+     - 3513
+   * - limited swing (mV peak-to-peak)
+     - 639
+     - 668
+     - 598
+   * - slower 20 to 80% edge (ps)
+     - 50.7
+     - 52.9
+     - 54.0
+   * - offset loop corner (kHz)
+     - 199
+     - 227
+     - 123
+   * - offset loop phase margin (deg)
+     - 91.0
+     - 90.7
+     - 92.1
+   * - output offset after a 4 mV input step (mV)
+     - 13.0
+     - 13.1
+     - 12.8
+   * - input capacitance a side (fF)
+     - 27.3
+     - 29.2
+     - 25.4
+   * - VCC_LA power, bias current included (mW)
+     - 12.6
+     - 11.6
+     - 13.5
+
+``signoff sim signoff/crossings.toml limiting_amp -j 2`` gives a largest Vce
+of 1.400 V at fast_la_high (ff, VCC 2.375 V, VCC_LA 2.625 V, 85 C, at the
+offset transconductor's tail) and 1.299 V at slow_la_low (ss, VCC 2.625 V,
+VCC_LA 2.375 V, 0 C, at the first stage's tail), with the input swept to
+200 mV either way.
+
+Low stage gain
+   The first cut ran each pair at 0.3 mA a side in Nx = 1 devices with
+   440 Ω loads and gave 3.4 a stage and 43.1 dB in all, where gm times the
+   load promised 4.5. The emitter resistance of an Nx = 1 device takes about
+   a quarter of gm at that current. Nx = 2 pairs at 0.4 mA a side with
+   400 Ω loads give 4.34 a stage.
+
+Bandwidth lost to the filter resistor
+   With the filter's 1.4 MΩ resistors on the outputs, the bandwidth was
+   1.92 GHz, and the last stage alone set it. The resistor body adds about
+   0.13 pF at each end. A 20 kΩ first segment now keeps that capacitance
+   off the output, and the bandwidth is 3.25 GHz at tt.
+
+Vce over 1.5 V at the current sinks
+   The cascode bias sink had its collector on vcas (2.09 V of Vce), the
+   follower sinks had theirs on the follower outputs (1.60 V at tt), and a
+   base-current helper put 1.56 V across the bias diode. A 15 kΩ resistor
+   under vcas and 3 kΩ above each follower sink now take up the excess, and
+   the bias diode is connected directly.
+
+Offset loop too weak
+   The first cut had a corner of 67 kHz and left 42 mV of output offset at
+   the end of its 12 µs transient, because the transconductor had a quarter
+   of the first pair's gm and the chain had only 43 dB. The wider nmos pair
+   at 0.2 mA a side and the gain above give a corner of 199 kHz and 13.0 mV.
+
+Bench too slow
+   The 0101 drive was a repeated PWL, whose breakpoints kept the 12 µs
+   offset transient at one step a bit, 165,000 points and 2.4 minutes a run
+   at tt. The drive is now 20 written-out bits that end at 16.2 ns, and a run
+   takes about 11 s.
+
+Operating point from zero
+   After each ``reset`` the operating point of the offset transient needed
+   gmin stepping, once after "The temperature limiting function received
+   NaN". Node sets near the bias point, written from VCC_LA, now give a
+   clean run at tt. At slow and fast the first points of the two headroom
+   sweeps still need gmin stepping, after the same message at slow, and
+   converge. A run with a step of 5 mV in place of 20 mV gave the same
+   figures and the same stepping, so the sweep keeps 20 mV.
+
+Offset over mismatch (not mended)
+   The loop's DC gain is about 50, so the amplifier passes its own input
+   offset to the output multiplied by about 7. ``signoff sim
+   signoff/frontend.toml limiting_amp --corner tt --samples 5 -j 2`` gives
+   an output offset from 3.1 to 69.3 mV (σ 26.6 mV), against the 20 mV of
+   the la_offset_mv row, which is judged without mismatch. A loop gain high
+   enough for the first pair's ΔVbe (σ 3.7 mV) at a corner under 500 kHz
+   needs a loop time constant of a few hundred µs, several times the 56 µs
+   of the present filter, or an integrator with gain ahead of the
+   transconductor. The same runs give a phase margin from 79 to 109 degrees.
+   The item stands in ``signoff/pending``.
+
+Input noise (not simulated)
+   The bench runs no .noise. By hand, the first pair's collector shot noise
+   and base resistance, its loads and the transconductor give about
+   2.5 nV/√Hz at the input, or about 0.15 mV rms over a 3.5 GHz noise band,
+   against the front end's 0.75 mV rms at OUTP − OUTN.
+
 Whole circuit
 -------------
 

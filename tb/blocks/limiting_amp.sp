@@ -130,9 +130,6 @@ reset
 ac dec 20 10 100e9
 set la_current_plot = $curplot
 let loop_ti = i(vprobe_p) / (1 - i(vprobe_p))
-alterparam va = 1
-alterparam ia = 0
-reset
 
 * headroom over a swept input, limited both ways
 dc vstep_p 0 0.2 0.02
