@@ -12,15 +12,18 @@ ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "characteristics.rst"
 
 # what each bench simulates
+# A bench whose figure or worst device can be set by a schematic block says so, even where
+# the TIA core in it is its extraction.
+WITH_CORE = "schematic, with the extracted core"
 SOURCES = {
-    "ac": "extraction",
-    "noise": "extraction",
-    "stb": "extraction",
-    "cal": "extraction",
-    "frontend": "extraction",
-    "startup": "extraction",
+    "ac": WITH_CORE,
+    "noise": WITH_CORE,
+    "stb": WITH_CORE,
+    "cal": WITH_CORE,
+    "frontend": WITH_CORE,
+    "startup": WITH_CORE,
     "tia_core": "extraction",
-    "model": "model and extraction",
+    "model": "model, with the extracted core",
     "logic": "RTL, Icarus",
     "flow": "routed logic, OpenROAD",
 }

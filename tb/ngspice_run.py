@@ -82,23 +82,31 @@ def compose(deck, params):
     return "\n".join(lines + [body]), subcircuits
 
 
-def run_ngspice(folder, deck_name):
-    """Run ngspice in batch mode and return its exit code and output.
+def run_ngspice(folder, deck_name, log_name=None):
+    """Run ngspice in batch mode and return its exit code and output, written to log_name as it comes.
 
     A co-simulation that loads no logic is stopped at its first such line, because the
     transient would go on for minutes with the logic's outputs stuck.
     """
     process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, text=True,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    log = open(Path(folder) / log_name, "w") if log_name else None
     lines = []
-    for line in process.stdout:
-        lines.append(line)
-        if NO_LOGIC.search(line):
-            process.kill()
-            process.wait()
-            lines.append("Error: the co-simulation loaded no logic, so the run was stopped\n")
-            return 1, "".join(lines)
-    return process.wait(), "".join(lines)
+    try:
+        for line in process.stdout:
+            lines.append(line)
+            if log:
+                log.write(line)
+                log.flush()
+            if NO_LOGIC.search(line):
+                process.kill()
+                process.wait()
+                lines.append("Error: the co-simulation loaded no logic, so the run was stopped\n")
+                return 1, "".join(lines)
+        return process.wait(), "".join(lines)
+    finally:
+        if log:
+            log.close()
 
 
 def simulate(folder, name, text, label):
@@ -106,7 +114,7 @@ def simulate(folder, name, text, label):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     print(f"{label}: simulating {deck.name}", file=sys.stderr, flush=True)
-    returncode, output = run_ngspice(folder, deck.name)
+    returncode, output = run_ngspice(folder, deck.name, f"{name}.log")
     (folder / f"{name}.log").write_text(output)
     if failed(returncode, output):
         sys.stdout.write(output)

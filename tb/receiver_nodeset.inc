@@ -17,3 +17,14 @@
 .nodeset v(xrx.outp)=1.9 v(xrx.outn)=1.9 v(xrx.xfe.xpost.top)=2.1
 + v(xrx.xfe.xpost.colp)=0.8 v(xrx.xfe.xpost.coln)=0.8
 + v(xrx.xfe.xpost.emp)=0.19 v(xrx.xfe.xpost.emn)=0.19 v(xrx.xfe.xpost.tail)=0.17
+
+* limiting amplifier, as in its block bench
+.nodeset v(ib_la)=0.88
++ v(la_outp)={vcc_la-0.18} v(la_outn)={vcc_la-0.18} v(xrx.xla.fbp)={vcc_la-0.18} v(xrx.xla.fbn)={vcc_la-0.18}
++ v(xrx.xla.xgain.s1p)={vcc_la-0.22} v(xrx.xla.xgain.s1n)={vcc_la-0.22} v(xrx.xla.xgain.f1p)={vcc_la-1.03} v(xrx.xla.xgain.f1n)={vcc_la-1.03}
++ v(xrx.xla.xgain.s2p)={vcc_la-0.15} v(xrx.xla.xgain.s2n)={vcc_la-0.15} v(xrx.xla.xgain.f2p)={vcc_la-0.96} v(xrx.xla.xgain.f2n)={vcc_la-0.96}
++ v(xrx.xla.xgain.s3p)={vcc_la-0.15} v(xrx.xla.xgain.s3n)={vcc_la-0.15} v(xrx.xla.xgain.f3p)={vcc_la-0.96} v(xrx.xla.xgain.f3n)={vcc_la-0.96}
++ v(xrx.xla.xgain.e1)={vdd-1.35} v(xrx.xla.xgain.e2)=0.7 v(xrx.xla.xgain.e3)=0.7 v(xrx.xla.xgain.e4)=0.7 v(xrx.xla.xgain.vcas)={vcc_la-0.29}
++ v(xrx.xla.xgain.tc)={vcc_la-1.25} v(xrx.xla.xgain.c1p)={vcc_la-0.83} v(xrx.xla.xgain.c1n)={vcc_la-0.83}
++ v(xrx.xla.xgain.c2p)={vcc_la-1.12} v(xrx.xla.xgain.c2n)={vcc_la-1.12} v(xrx.xla.xgain.c3p)={vcc_la-1.12} v(xrx.xla.xgain.c3n)={vcc_la-1.12}
++ v(xrx.xla.xgain.c4p)={vcc_la-1.11} v(xrx.xla.xgain.c4n)={vcc_la-1.11}

@@ -96,6 +96,12 @@ let eye_mv = best_opening * 1e3
 let supply_power = -i(vvcc) * v(vcc) - i(vvddd) * v(vddd)
 meas tran power_w avg supply_power from=$&t_power_from to=$&t_power_to > /dev/null
 let power_mw = power_w * 1e3
+let vcc_current = -i(vvcc)
+let vddd_current = -i(vvddd)
+meas tran vcc_a avg vcc_current from=$&t_power_from to=$&t_power_to > /dev/null
+meas tran vddd_a avg vddd_current from=$&t_power_from to=$&t_power_to > /dev/null
+let vcc_ma = vcc_a * 1e3
+let vddd_ma = vddd_a * 1e3
 
 echo "bit_errors = $&bit_errors"
 echo "eye_opening_mv = $&eye_mv"
@@ -103,4 +109,6 @@ echo "code_first = $&code_1"
 echo "code_second = $&code_2"
 echo "errors = $&errors"
 echo "power_mw = $&power_mw"
+echo "vcc_ma = $&vcc_ma"
+echo "vddd_ma = $&vddd_ma"
 .endc
