@@ -1,0 +1,206 @@
+* Loss-of-signal detector
+.subckt los_detector inp inn los vcc_la vddd gnd ib_los
+
+* bias mirror
+* 20 uA from the bench, 2 um long for output resistance, wide for a low drain-source saturation voltage
+xmbias ib_los ib_los gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* cascode bias
+* 110 mV under VCC_LA, so the input device keeps about 0.45 V of Vce at the 1.95 V input
+* common mode and stays under 1.5 V at the 1.24 V bottom of the window at fast
+xrcas vcc_la vcas gnd rppd w=1u l=19.3u
+xmcas vcas ib_los gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xccas vcas vcc_la cap_cmim w=25.8u l=25.8u
+
+* rectifier cascode bias
+* 0.45 V under VCC_LA, so a fully switched rectifier load leaves its cascode saturated by no more than 0.2 V
+xrcas2 vcc_la vcas2 gnd rppd w=0.5u l=43.4u
+xmcas2 vcas2 ib_los gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xccas2 vcas2 vcc_la cap_cmim w=25.8u l=25.8u
+
+* input pair
+* Nx=1 at 200 uA keeps the input near 10 fF a side
+xqinp s1_cp inp s1_ep gnd npn13G2 Nx=1
+xqinn s1_cn inn s1_en gnd npn13G2 Nx=1
+xrep s1_ep s1_tail gnd rppd w=2u l=1.2u  ; 170 Ohm beside 130 Ohm re for a gain of 4
+xren s1_en s1_tail gnd rppd w=2u l=1.2u
+xmtail1 s1_tail ib_los gnd gnd sg13_hv_nmos w=160u l=2u ng=16 as=30.6p ad=27.2p ps=186.1u pd=165.4u  ; 400 uA
+
+* input cascodes
+xqcasp s1_outn vcas s1_cp gnd npn13G2 Nx=1
+xqcasn s1_outp vcas s1_cn gnd npn13G2 Nx=1
+
+* cascode bleeds
+* 5 uA keeps each cascode on while its side of the pair is cut off, because the self-heating
+* model stops the transient ('timestep too small') at a cascode with no current.
+xmbleed_s1p s1_cp ib_los gnd gnd sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbleed_s1n s1_cn ib_los gnd gnd sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* input loads
+xrlp s1_outp vcc_la gnd rppd w=2u l=9.2u  ; 1.2 kOhm, 0.49 V fully switched, so the cascode stays under 0.4 V of Vbc
+xrln s1_outn vcc_la gnd rppd w=2u l=9.2u
+
+* coupling
+* 52 kOhm and 1 pF, 3 MHz, under the 9.8 MHz lowest line of the PRBS-7. The bottom plate
+* (MINUS) sits on the low-impedance stage output.
+xccp s2_bp s1_outp cap_cmim w=25.8u l=25.8u
+xccn s2_bn s1_outn cap_cmim w=25.8u l=25.8u
+xrbp s2_bp bias2 gnd rppd w=0.5u l=100u
+xrbn s2_bn bias2 gnd rppd w=0.5u l=100u
+
+* reference divider
+* 20 uA from VCC_LA. The taps give the replica a fixed differential input, v_a = 2 I Ra for
+* the assert side and v_d = 2 I (Ra + Rd) for the deassert side, a ratio of resistors and
+* VCC_LA. bias2 near 0.56 VCC_LA keeps the rectifier pairs at about 0.65 V of Vce.
+xrdtop vcc_la tdp gnd rppd w=0.5u l=106u
+xrdd1 tdp tap gnd rppd w=2u l=0.58u  ; 82 Ohm
+xrda1 tap bias2 gnd rppd w=2u l=0.95u  ; 130 Ohm
+xrda2 bias2 tan gnd rppd w=2u l=0.95u
+xrdd2 tan tdn gnd rppd w=2u l=0.58u
+xrdbot tdn gnd gnd rppd w=0.5u l=135u
+xcbias bias2 gnd cap_cmim w=25.8u l=25.8u
+
+* threshold select
+* pmos passes at 1.4 V, off when the gate is at VCC_LA. Only base current flows.
+xmsdp ref_p present tdp vcc_la sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsdn ref_n present tdn vcc_la sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsap ref_p present_bar tap vcc_la sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsan ref_n present_bar tan vcc_la sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* rectifier pair
+* 16 instances a side, since the kit draws mismatch once per instance: 0.9 mV pair offset,
+* well under the 5 mV amplitude at the assert level
+xqr2p_1 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_2 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_3 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_4 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_5 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_6 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_7 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_8 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_9 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_10 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_11 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_12 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_13 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_14 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_15 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_16 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2n_1 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_2 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_3 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_4 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_5 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_6 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_7 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_8 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_9 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_10 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_11 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_12 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_13 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_14 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_15 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_16 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xmtail2 s2_tail ib_los gnd gnd sg13_hv_nmos w=120u l=2u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u  ; 300 uA
+
+* rectifier cascodes and loads
+* The cascodes keep the 16 collectors off the load, for bandwidth.
+xqr2cp r2_op vcas2 r2_cp gnd npn13G2 Nx=1
+xqr2cn r2_on vcas2 r2_cn gnd npn13G2 Nx=1
+xmbleed_r2p r2_cp ib_los gnd gnd sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbleed_r2n r2_cn ib_los gnd gnd sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrr2p r2_op vcc_la gnd rppd w=1u l=7.7u  ; 2 kOhm, 0.61 V fully switched against 0.45 V under VCC_LA on vcas2
+xrr2n r2_on vcc_la gnd rppd w=1u l=7.7u
+
+* rectifier followers
+* Joined emitters follow the higher collector, so the node carries the full-wave
+* rectified signal. 40 uA pulls the node down within a bit.
+xqfp vcc_la r2_op rect_main gnd npn13G2 Nx=1
+xqfn vcc_la r2_on rect_main gnd npn13G2 Nx=1
+xmsink_main rect_main ib_los gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+
+* averaging
+* 50 kOhm and 2 pF, 100 ns: the PRBS-7 period is 102 ns, and the timing budget is 10 us
+xravg rect_main average gnd rppd w=0.5u l=96u
+xcavg average gnd cap_cmim w=36.5u l=36.5u
+
+* replica rectifier pair, the same as the signal one
+xqrrp_1 rr_cn ref_p rr_tail gnd npn13G2 Nx=1
+xqrrp_2 rr_cn ref_p rr_tail gnd npn13G2 Nx=1
+xqrrp_3 rr_cn ref_p rr_tail gnd npn13G2 Nx=1
+xqrrp_4 rr_cn ref_p rr_tail gnd npn13G2 Nx=1
+xqrrp_5 rr_cn ref_p rr_tail gnd npn13G2 Nx=1
+xqrrp_6 rr_cn ref_p rr_tail gnd npn13G2 Nx=1
+xqrrp_7 rr_cn ref_p rr_tail gnd npn13G2 Nx=1
+xqrrp_8 rr_cn ref_p rr_tail gnd npn13G2 Nx=1
+xqrrp_9 rr_cn ref_p rr_tail gnd npn13G2 Nx=1
+xqrrp_10 rr_cn ref_p rr_tail gnd npn13G2 Nx=1
+xqrrp_11 rr_cn ref_p rr_tail gnd npn13G2 Nx=1
+xqrrp_12 rr_cn ref_p rr_tail gnd npn13G2 Nx=1
+xqrrp_13 rr_cn ref_p rr_tail gnd npn13G2 Nx=1
+xqrrp_14 rr_cn ref_p rr_tail gnd npn13G2 Nx=1
+xqrrp_15 rr_cn ref_p rr_tail gnd npn13G2 Nx=1
+xqrrp_16 rr_cn ref_p rr_tail gnd npn13G2 Nx=1
+xqrrn_1 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
+xqrrn_2 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
+xqrrn_3 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
+xqrrn_4 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
+xqrrn_5 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
+xqrrn_6 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
+xqrrn_7 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
+xqrrn_8 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
+xqrrn_9 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
+xqrrn_10 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
+xqrrn_11 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
+xqrrn_12 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
+xqrrn_13 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
+xqrrn_14 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
+xqrrn_15 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
+xqrrn_16 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
+xmtailr rr_tail ib_los gnd gnd sg13_hv_nmos w=120u l=2u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u
+
+* replica cascodes, loads and followers
+xqrrcp rr_op vcas2 rr_cp gnd npn13G2 Nx=1
+xqrrcn rr_on vcas2 rr_cn gnd npn13G2 Nx=1
+xmbleed_rrp rr_cp ib_los gnd gnd sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbleed_rrn rr_cn ib_los gnd gnd sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrrrp rr_op vcc_la gnd rppd w=1u l=7.7u
+xrrrn rr_on vcc_la gnd rppd w=1u l=7.7u
+xqfrp vcc_la rr_op rect_ref gnd npn13G2 Nx=1
+xqfrn vcc_la rr_on rect_ref gnd npn13G2 Nx=1
+xmsink_ref rect_ref ib_los gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+xcref rect_ref gnd cap_cmim w=10u l=10u
+
+* comparator
+* 40 um2 a device for about 1.6 mV of pair offset, under 0.2 mV at the rectifier input
+xmcp cmp_mirror average cmp_tail gnd sg13_hv_nmos w=20u l=2u ng=2 as=7.06p ad=3.8p ps=41.4u pd=20.76u
+xmcn cmp_out rect_ref cmp_tail gnd sg13_hv_nmos w=20u l=2u ng=2 as=7.06p ad=3.8p ps=41.4u pd=20.76u
+xmlp cmp_mirror cmp_mirror vcc_la vcc_la sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmln cmp_out cmp_mirror vcc_la vcc_la sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtailc cmp_tail ib_los gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* decision inverters on VCC_LA
+xnpb present_bar cmp_out gnd gnd sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xppb present_bar cmp_out vcc_la vcc_la sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnpr present present_bar gnd gnd sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xppr present present_bar vcc_la vcc_la sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* output inverter on VDDD
+* The gate swings to VCC_LA and turns the pmos hard off. pmos three times wider for VDDD drive.
+xnlos los present gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xplos los present vddd vddd sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* wire estimates
+cwire_inp inp gnd 5f
+cwire_inn inn gnd 5f
+cwire_s1p s1_outp gnd 10f
+cwire_s1n s1_outn gnd 10f
+cwire_s2p s2_bp gnd 10f
+cwire_s2n s2_bn gnd 10f
+cwire_r2p r2_op gnd 10f
+cwire_r2n r2_on gnd 10f
+cwire_rect rect_main gnd 10f
+cwire_los los gnd 10f
+
+.ends los_detector

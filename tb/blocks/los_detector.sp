@@ -1,0 +1,63 @@
+LOS detector block bench
+.include $ROOT/tb/prbs7_unit.inc
+.include $ROOT/tb/los_schedule.inc
+.include npn_nodes.inc
+
+* supplies
+* VCC sets the front end's output common mode, which tb/los_detector_run.py takes from the
+* front end's own operating point at the corner (out_cm_v), and the deck fails without it.
+Vvcc vcc 0 {vdd}
+Vvcc_la vcc_la 0 {vcc_la}
+Vvddd vddd 0 {vddd}
+Vcommon common vcc {out_cm_v - vdd}
+
+* bias drawn from VCC_LA
+Ibias_los vcc_la ib_los 20u
+
+* front-end output
+* OUTP - OUTN is the front end's transimpedance (zt_ohm, from the same run) times a PRBS-7
+* photocurrent of amplitude(t) uA peak-to-peak.
+Xpattern pattern 0 prbs7_unit
+Bdrive_p source_p common v = 0.5e-6 * zt_ohm * v(amplitude) * v(pattern)
+Bdrive_n common source_n v = 0.5e-6 * zt_ohm * v(amplitude) * v(pattern)
+
+* post-amplifier output impedance and wire
+Rsource_p source_p inp 150
+Rsource_n source_n inn 150
+Cwire_p inp 0 20f
+Cwire_n inn 0 20f
+
+* limiting amplifier's share of the next-stage load, 80 fF a side and 6.67 kOhm, which
+* with the detector's own 20 fF and 20 kOhm makes the 100 fF and 5 kOhm
+Cla_p inp 0 80f
+Cla_n inn 0 80f
+Rla inp inn 6.67k
+
+* front-end output noise, seeded, 0.75 mV rms at OUTP - OUTN
+* A current across the inputs, since a trrandom voltage in series with the source stopped the
+* transient with 'timestep too small' at its steps. The 0.5 ns samples make it white to 1 GHz.
+.param noise_ohm = {1 / (1 / 300 + 1 / 6.67k)}
+Inoise inn inp dc 0 trrandom(2 0.5n 0 {0.75m / noise_ohm} 0)
+
+Xdut inp inn los vcc_la vddd 0 ib_los los_detector
+
+* logic input on LOS
+Clogic los 0 5f
+
+.options method=gear
+
+.control
+set num_threads=1
+echo "los_detector: operating point"
+op
+let vce_input = v(xdut.s1_cp) - v(xdut.s1_ep)
+let vce_rectifier = v(xdut.r2_cp) - v(xdut.s2_tail)
+let rect_offset_mv = (v(xdut.rect_ref) - v(xdut.rect_main)) * 1e3
+print v(inp) v(inn) v(xdut.vcas) v(xdut.bias2) v(xdut.s1_outp) v(xdut.r2_op) v(xdut.rect_main) v(xdut.rect_ref) v(xdut.tdp) v(xdut.tdn) v(xdut.tap) v(xdut.tan) vce_input vce_rectifier rect_offset_mv v(xdut.cmp_out) v(los)
+echo "los_detector: transient of $&t_stop s"
+save v(los) v(vddd) v(vcc_la) i(vvcc_la) v(xdut.average) v(xdut.rect_ref) $npn_nodes
+tran 50p 1u 0 50p
+.endc
+.include npn_probes.inc
+.include $ROOT/tb/measure/los.inc
+.end
