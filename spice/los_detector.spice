@@ -2,20 +2,20 @@
 .subckt los_detector inp inn los vcc_la vddd gnd ib_los
 
 * bias mirror
-* 20 uA from the bench, 2 um long for output resistance, wide for a low drain-source saturation voltage
+* 20 uA from the bench for the comparator tail
 xmbias ib_los ib_los gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * cascode bias
-* 110 mV under VCC_LA, so the input device keeps about 0.45 V of Vce at the 1.95 V input
+* 110 mV under VCC_LA, so the input device keeps about 0.4 V of Vce at the 2.0 V input
 * common mode and stays under 1.5 V at the 1.24 V bottom of the window at fast
-xrcas vcc_la vcas gnd rppd w=1u l=19.3u
-xmcas vcas ib_los gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrcas vcc_la vcas gnd rppd w=1u l=4.2u  ; 1.1 kOhm at 100 uA
+xrcasbot vcas gnd gnd rppd w=1u l=92u  ; 24 kOhm
 xccas vcas vcc_la cap_cmim w=25.8u l=25.8u
 
 * rectifier cascode bias
-* 0.45 V under VCC_LA, so a fully switched rectifier load leaves its cascode saturated by no more than 0.2 V
-xrcas2 vcc_la vcas2 gnd rppd w=0.5u l=43.4u
-xmcas2 vcas2 ib_los gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 0.45 V under VCC_LA, so a fully switched rectifier load leaves its cascode with no more than 0.2 V of Vbc
+xrcas2 vcc_la vcas2 gnd rppd w=1u l=17.4u  ; 4.5 kOhm at 100 uA
+xrcas2bot vcas2 gnd gnd rppd w=1u l=79u  ; 20.5 kOhm
 xccas2 vcas2 vcc_la cap_cmim w=25.8u l=25.8u
 
 * input pair
@@ -24,17 +24,17 @@ xqinp s1_cp inp s1_ep gnd npn13G2 Nx=1
 xqinn s1_cn inn s1_en gnd npn13G2 Nx=1
 xrep s1_ep s1_tail gnd rppd w=2u l=1.2u  ; 170 Ohm beside 130 Ohm re for a gain of 4
 xren s1_en s1_tail gnd rppd w=2u l=1.2u
-xmtail1 s1_tail ib_los gnd gnd sg13_hv_nmos w=160u l=2u ng=16 as=30.6p ad=27.2p ps=186.1u pd=165.4u  ; 400 uA
+xrtail1 s1_tail gnd gnd rppd w=2u l=21u  ; 2.75 kOhm, 400 uA from the 1.1 V tail
 
 * input cascodes
 xqcasp s1_outn vcas s1_cp gnd npn13G2 Nx=1
 xqcasn s1_outp vcas s1_cn gnd npn13G2 Nx=1
 
 * cascode bleeds
-* 5 uA keeps each cascode on while its side of the pair is cut off, because the self-heating
+* About 5 uA keeps each cascode on while its side of the pair is cut off, because the self-heating
 * model stops the transient ('timestep too small') at a cascode with no current.
-xmbleed_s1p s1_cp ib_los gnd gnd sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmbleed_s1n s1_cn ib_los gnd gnd sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrbleed_s1p s1_cp gnd gnd rppd w=0.5u l=595u
+xrbleed_s1n s1_cn gnd gnd rppd w=0.5u l=595u
 
 * input loads
 xrlp s1_outp vcc_la gnd rppd w=2u l=9.2u  ; 1.2 kOhm, 0.49 V fully switched, so the cascode stays under 0.4 V of Vbc
@@ -53,10 +53,10 @@ xrbn s2_bn bias2 gnd rppd w=0.5u l=100u
 * the assert side and v_d = 2 I (Ra + Rd) for the deassert side, a ratio of resistors and
 * VCC_LA. bias2 near 0.56 VCC_LA keeps the rectifier pairs at about 0.65 V of Vce.
 xrdtop vcc_la tdp gnd rppd w=0.5u l=106u
-xrdd1 tdp tap gnd rppd w=2u l=0.58u  ; 82 Ohm
-xrda1 tap bias2 gnd rppd w=2u l=0.95u  ; 130 Ohm
-xrda2 bias2 tan gnd rppd w=2u l=0.95u
-xrdd2 tan tdn gnd rppd w=2u l=0.58u
+xrdd1 tdp tap gnd rppd w=4u l=0.795u  ; 70 Ohm
+xrda1 tap bias2 gnd rppd w=4u l=3.11u  ; 220 Ohm
+xrda2 bias2 tan gnd rppd w=4u l=3.11u
+xrdd2 tan tdn gnd rppd w=4u l=0.795u
 xrdbot tdn gnd gnd rppd w=0.5u l=135u
 xcbias bias2 gnd cap_cmim w=25.8u l=25.8u
 
@@ -102,14 +102,14 @@ xqr2n_13 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
 xqr2n_14 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
 xqr2n_15 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
 xqr2n_16 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
-xmtail2 s2_tail ib_los gnd gnd sg13_hv_nmos w=120u l=2u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u  ; 300 uA
+xrtail2 s2_tail gnd gnd rppd w=2u l=15.4u  ; 2 kOhm, 300 uA from the 0.6 V tail
 
 * rectifier cascodes and loads
 * The cascodes keep the 16 collectors off the load, for bandwidth.
 xqr2cp r2_op vcas2 r2_cp gnd npn13G2 Nx=1
 xqr2cn r2_on vcas2 r2_cn gnd npn13G2 Nx=1
-xmbleed_r2p r2_cp ib_los gnd gnd sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmbleed_r2n r2_cn ib_los gnd gnd sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrbleed_r2p r2_cp gnd gnd rppd w=0.5u l=483u
+xrbleed_r2n r2_cn gnd gnd rppd w=0.5u l=483u
 xrr2p r2_op vcc_la gnd rppd w=1u l=7.7u  ; 2 kOhm, 0.61 V fully switched against 0.45 V under VCC_LA on vcas2
 xrr2n r2_on vcc_la gnd rppd w=1u l=7.7u
 
@@ -118,11 +118,12 @@ xrr2n r2_on vcc_la gnd rppd w=1u l=7.7u
 * rectified signal. 40 uA pulls the node down within a bit.
 xqfp vcc_la r2_op rect_main gnd npn13G2 Nx=1
 xqfn vcc_la r2_on rect_main gnd npn13G2 Nx=1
-xmsink_main rect_main ib_los gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+xrsink_main rect_main gnd gnd rppd w=0.5u l=69u  ; 36 kOhm, 40 uA
 
 * averaging
-* 50 kOhm and 2 pF, 100 ns: the PRBS-7 period is 102 ns, and the timing budget is 10 us
-xravg rect_main average gnd rppd w=0.5u l=96u
+* 20 kOhm and 2 pF, 40 ns. The rectified pattern is flat but for its transitions, so a
+* short average holds its ripple well inside the hysteresis and keeps the block bench short.
+xravg rect_main average gnd rppd w=0.5u l=38.6u
 xcavg average gnd cap_cmim w=36.5u l=36.5u
 
 * replica rectifier pair, the same as the signal one
@@ -158,18 +159,18 @@ xqrrn_13 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
 xqrrn_14 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
 xqrrn_15 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
 xqrrn_16 rr_cp ref_n rr_tail gnd npn13G2 Nx=1
-xmtailr rr_tail ib_los gnd gnd sg13_hv_nmos w=120u l=2u ng=12 as=23.8p ad=20.4p ps=144.8u pd=124.1u
+xrtailr rr_tail gnd gnd rppd w=2u l=15.4u
 
 * replica cascodes, loads and followers
 xqrrcp rr_op vcas2 rr_cp gnd npn13G2 Nx=1
 xqrrcn rr_on vcas2 rr_cn gnd npn13G2 Nx=1
-xmbleed_rrp rr_cp ib_los gnd gnd sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmbleed_rrn rr_cn ib_los gnd gnd sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrbleed_rrp rr_cp gnd gnd rppd w=0.5u l=483u
+xrbleed_rrn rr_cn gnd gnd rppd w=0.5u l=483u
 xrrrp rr_op vcc_la gnd rppd w=1u l=7.7u
 xrrrn rr_on vcc_la gnd rppd w=1u l=7.7u
 xqfrp vcc_la rr_op rect_ref gnd npn13G2 Nx=1
 xqfrn vcc_la rr_on rect_ref gnd npn13G2 Nx=1
-xmsink_ref rect_ref ib_los gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+xrsink_ref rect_ref gnd gnd rppd w=0.5u l=69u
 xcref rect_ref gnd cap_cmim w=10u l=10u
 
 * comparator

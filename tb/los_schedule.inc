@@ -1,42 +1,34 @@
 * LOS bench schedule
 * Photocurrent amplitude in uA peak-to-peak: 100 uA until t_dark, dark until t_light,
-* 5 uA until t_sweep, then steps of 1 dB, each held for t_hold, down from 3.548 uA
-* to 0.891 uA and back up.
-.param t_dark = 1u
-.param t_light = 2u
-.param t_sweep = 3u
-.param t_hold = 0.5u
-.param t_stop = 15.5u
-Vamplitude amplitude 0 pwl(0 100 1u 100 1.001u 0 2u 0 2.001u 5
-+ 3u 5 3.001u 3.548
-+ 3.5u 3.548 3.501u 3.162
-+ 4u 3.162 4.001u 2.818
-+ 4.5u 2.818 4.501u 2.512
-+ 5u 2.512 5.001u 2.239
-+ 5.5u 2.239 5.501u 1.995
-+ 6u 1.995 6.001u 1.778
-+ 6.5u 1.778 6.501u 1.585
-+ 7u 1.585 7.001u 1.413
-+ 7.5u 1.413 7.501u 1.259
-+ 8u 1.259 8.001u 1.122
-+ 8.5u 1.122 8.501u 1
-+ 9u 1 9.001u 0.891
-+ 9.5u 0.891 9.501u 1
-+ 10u 1 10.001u 1.122
-+ 10.5u 1.122 10.501u 1.259
-+ 11u 1.259 11.001u 1.413
-+ 11.5u 1.413 11.501u 1.585
-+ 12u 1.585 12.001u 1.778
-+ 12.5u 1.778 12.501u 1.995
-+ 13u 1.995 13.001u 2.239
-+ 13.5u 2.239 13.501u 2.512
-+ 14u 2.512 14.001u 2.818
-+ 14.5u 2.818 14.501u 3.162
-+ 15u 3.162 15.001u 3.548
-+ 15.5u 3.548)
+* 5 uA until t_sweep, then steps of 1 dB, each held for t_hold, down from 2.239 uA
+* to 1 uA and back up to 2.818 uA.
+.param t_dark = 0.6u
+.param t_light = 1.2u
+.param t_sweep = 1.5u
+.param t_hold = 0.15u
+.param t_stop = 4.05u
+Vamplitude amplitude 0 pwl(0 100 0.6u 100 0.601u 0 1.2u 0 1.201u 5
++ 1.5u 5 1.501u 2.239
++ 1.65u 2.239 1.651u 1.995
++ 1.8u 1.995 1.801u 1.778
++ 1.95u 1.778 1.951u 1.585
++ 2.1u 1.585 2.101u 1.413
++ 2.25u 1.413 2.251u 1.259
++ 2.4u 1.259 2.401u 1.122
++ 2.55u 1.122 2.551u 1
++ 2.7u 1 2.701u 1.122
++ 2.85u 1.122 2.851u 1.259
++ 3u 1.259 3.001u 1.413
++ 3.15u 1.413 3.151u 1.585
++ 3.3u 1.585 3.301u 1.778
++ 3.45u 1.778 3.451u 1.995
++ 3.6u 1.995 3.601u 2.239
++ 3.75u 2.239 3.751u 2.512
++ 3.9u 2.512 3.901u 2.818
++ 4.05u 2.818)
 .control
-compose step_ua values 3.548 3.162 2.818 2.512 2.239 1.995 1.778 1.585 1.413 1.259 1.122 1 0.891 1 1.122 1.259 1.413 1.585 1.778 1.995 2.239 2.512 2.818 3.162 3.548
-let down_steps = 13
+compose step_ua values 2.239 1.995 1.778 1.585 1.413 1.259 1.122 1 1.122 1.259 1.413 1.585 1.778 1.995 2.239 2.512 2.818
+let down_steps = 8
 .endc
 .csparam t_dark = {t_dark}
 .csparam t_light = {t_light}

@@ -17,7 +17,7 @@ Ibias_los vcc_la ib_los 20u
 * front-end output
 * OUTP - OUTN is the front end's transimpedance (zt_ohm, from the same run) times a PRBS-7
 * photocurrent of amplitude(t) uA peak-to-peak.
-Xpattern pattern 0 prbs7_unit
+Xpattern pattern 0 prbs7_unit edge=400p
 Bdrive_p source_p common v = 0.5e-6 * zt_ohm * v(amplitude) * v(pattern)
 Bdrive_n common source_n v = 0.5e-6 * zt_ohm * v(amplitude) * v(pattern)
 
@@ -35,9 +35,10 @@ Rla inp inn 6.67k
 
 * front-end output noise, seeded, 0.75 mV rms at OUTP - OUTN
 * A current across the inputs, since a trrandom voltage in series with the source stopped the
-* transient with 'timestep too small' at its steps. The 0.5 ns samples make it white to 1 GHz.
+* transient with 'timestep too small' at its steps. Samples of 1 ns make it white to 500 MHz,
+* which gives the rectifier the same rms in fewer time steps than 0.5 ns samples.
 .param noise_ohm = {1 / (1 / 300 + 1 / 6.67k)}
-Inoise inn inp dc 0 trrandom(2 0.5n 0 {0.75m / noise_ohm} 0)
+Inoise inn inp dc 0 trrandom(2 1n 0 {0.75m / noise_ohm} 0)
 
 Xdut inp inn los vcc_la vddd 0 ib_los los_detector
 
@@ -56,7 +57,7 @@ let rect_offset_mv = (v(xdut.rect_ref) - v(xdut.rect_main)) * 1e3
 print v(inp) v(inn) v(xdut.vcas) v(xdut.bias2) v(xdut.s1_outp) v(xdut.r2_op) v(xdut.rect_main) v(xdut.rect_ref) v(xdut.tdp) v(xdut.tdn) v(xdut.tap) v(xdut.tan) vce_input vce_rectifier rect_offset_mv v(xdut.cmp_out) v(los)
 echo "los_detector: transient of $&t_stop s"
 save v(los) v(vddd) v(vcc_la) i(vvcc_la) v(xdut.average) v(xdut.rect_ref) $npn_nodes
-tran 50p 1u 0 50p
+tran 100p $&t_stop 0 100p
 .endc
 .include npn_probes.inc
 .include $ROOT/tb/measure/los.inc

@@ -53,6 +53,15 @@ while step lt step_count
 end
 
 * assert level: the first step going down with LOS high
+* A level found at the first step of a sweep lies outside it, and counts as a miss.
+if step_state[0] ne 0
+  echo "los miss: LOS asserted at the first down step"
+  let misses = misses + 1
+end
+if step_state[$&down_steps] ne 1
+  echo "los miss: LOS deasserted at the first up step"
+  let misses = misses + 1
+end
 let assert_ua = 0
 let step = 0
 while step lt down_steps
