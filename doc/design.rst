@@ -756,3 +756,88 @@ buffers into the post-amplifier on transistors and fits a line.
 mismatch. Over ten mismatch samples (``make dac-linearity``) the LSB is 1.834
 to 1.906 mV, the range 115.5 to 120.3 mV, the largest DNL 0.31 LSB and the
 largest INL 0.19 LSB.
+
+Loss-of-signal detector
+-----------------------
+
+The detector (``los_detector`` in ``spice/los_detector.spice``) hangs on
+OUTP and OUTN beside the limiting amplifier and raises LOS on VDDD when the
+light carries no signal. It runs from VCC_LA and has its own input stage, so
+it never loads the limiting amplifier's inner nodes.
+
+The input stage is an npn13G2 pair with emitter degeneration, npn13G2
+cascodes on ``vcas`` (110 mV under VCC_LA) and 1.2 kΩ loads, for a gain of
+about 4. Its output is AC-coupled at 3 MHz (52 kΩ of rppd and 1 pF of
+cap_cmim per side) into the rectifier pair, so the input pair's offset never
+reaches the rectifier. The rectifier pair is 16 Nx = 1 instances a side, with
+cascodes on ``vcas2`` (0.45 V under VCC_LA), 2 kΩ loads and two followers
+whose joined emitters carry the full-wave rectified signal. A 20 kΩ and 2 pF
+low-pass (40 ns) takes its mean.
+
+The reference is a replica of the rectifier stage and its followers whose
+inputs sit at a fixed differential voltage from a divider on VCC_LA. The
+replica's gain and its followers' levels follow the rectifier's over
+temperature and process, so the threshold is set by the divider's resistor
+ratio and VCC_LA. A comparator (an sg13_hv_nmos pair with a pmos mirror)
+compares the mean with the replica. Its decision picks the divider taps
+through four pmos switches: while LOS is asserted the replica sees the
+deassert amplitude (about 11.7 mV at tt), and while it is deasserted the assert
+amplitude (about 8.9 mV), which gives the hysteresis. An inverter on VDDD drives
+LOS, high when no signal is present.
+
+=======  =========  ================================================================
+Port     Direction  Use
+=======  =========  ================================================================
+inp      input      OUTP of the post-amplifier
+inn      input      OUTN of the post-amplifier
+los      output     loss of signal on VDDD, high when no signal is present
+vcc_la   supply     2.375 V to 2.625 V, the limiting amplifier's supply
+vddd     supply     logic supply, 1.08 V to 1.32 V
+gnd      supply     ground and substrate
+ib_los   input      20 µA bias current for the comparator tail, drawn from VCC_LA by the bench
+=======  =========  ================================================================
+
+The input stage is not replicated. Its gain is set mostly by the ratio of its
+load to its degeneration, with re about 40% of the emitter resistance, so it
+moves by a few percent over temperature. The stage tails, the follower sinks
+and the cascode bleeds are rppd resistors. Each npn13G2 stays under 1.5 V of
+Vce. The input device's Vce is ``vcas`` minus the input level, so a cascode
+base that follows VCC_LA keeps it under 1.5 V at the bottom of the
+post-amplifier's output window, and the input pair saturates mildly near the
+top of the window.
+
+LOS block bench
+~~~~~~~~~~~~~~~
+
+``signoff sim signoff/frontend.toml los_detector --corner CORNER`` runs the
+command ``tb/los_detector_run.py``. It first runs ``tb/blocks/los_frontend.sp``
+on the real front end (TIA core, post-amplifier and the bench photodiode) for
+the transimpedance from IN to OUTP − OUTN at 10 MHz and the dark output
+common mode. It then runs ``tb/blocks/los_detector.sp``, in which OUTP − OUTN
+is that transimpedance times a 1.25 Gb/s PRBS-7 photocurrent, fed through
+150 Ω a side with the limiting amplifier's share of the load (80 fF a side
+and 6.67 kΩ), plus a seeded trrandom of 0.75 mV rms. The schedule
+(``tb/los_schedule.inc``) runs 100 µA peak-to-peak for 600 ns, dark for
+600 ns, 5 µA for 300 ns, then steps of 0.9 dB held for 150 ns, from 2.29 µA
+down to 1 µA and back up to 2.82 µA (4.35 µs in all).
+
+===============  ====================================================================
+Figure           Meaning
+===============  ====================================================================
+assert_ua        the first step going down with LOS asserted
+deassert_ua      the first step going up with LOS deasserted
+hysteresis_db    20 log of deassert_ua over assert_ua
+time_us          the longer of the assert time after the 100 µA light goes dark and
+                 the deassert time after 5 µA comes on, each to the last sample in
+                 the old state
+power_mw         VCC_LA power in the dark, the bias current included
+vce_max_v        the largest npn13G2 Vce over the transient
+===============  ====================================================================
+
+The levels are resolved to one step (0.9 dB). The true assert level lies
+between assert_ua and the step above it, and the true deassert level between
+deassert_ua and the step below it, so both level figures are bounds on the
+side of their limits, and hysteresis_db can read up to 1.8 dB above the true
+hysteresis. It is always a whole number of steps, and the step is chosen so
+that no whole number of steps equals 3 or 6 dB. A level found at the first step of its sweep, or a transition that
+does not happen, fails the run.

@@ -189,6 +189,61 @@ Saved vectors and .noise
    Benches that need both select their vectors with ``save`` in the control
    block, just before the transient.
 
+Loss-of-signal detector
+-----------------------
+
+Rectifier cascode saturated
+   The first rectifier stage had 2.6 kΩ loads and its cascodes on the input
+   stage's ``vcas``. Fully switched by the 100 µA pattern, one load dropped
+   about 0.8 V, the cascode reached 0.73 V of Vbc, and the transient stopped
+   at 20 ns with 'timestep too small' at that cascode. The rectifier
+   cascodes now have their own ``vcas2`` 0.45 V under VCC_LA, the loads are
+   2 kΩ, and the rectifier inputs sit near 0.56 VCC_LA. The input stage's
+   loads were checked the same way and its tail went from 600 µA to 400 µA,
+   so its cascodes stay under 0.4 V of Vbc when fully switched.
+
+Noise source stopped the transient
+   With the front end's noise as a trrandom voltage in series with the
+   source, the transient stopped with 'timestep too small' at 10.65 ns, at
+   the end of a pattern edge, at 100 µA and at 20 µA alike, and also with
+   the source's rms set to zero. Without the source it ran. The noise is now
+   a trrandom current across the inputs, sized to 0.75 mV rms on the source
+   and load resistance, and the transient runs at every corner. Cascode
+   bleeds of about 5 µA had been added first and did not by themselves let
+   it run.
+
+Pattern source with equal time points
+   With 400 ps edges the repeating PWL of the pattern had two equal time
+   points where its last bit met its closing edge, and ngspice warned of
+   non-increasing points. The unit pattern now starts inside its first run,
+   so the repeat falls between two equal bits.
+
+Block bench too slow
+   With 250 ps edges, 0.5 ns noise samples and MOS current sinks, one
+   microsecond of transient took about 40 s at tt, so a 15.5 µs schedule
+   would have run for ten minutes. The stage tails, follower sinks and
+   bleeds became rppd resistors (twelve fewer sg13_hv_nmos), the edges
+   became 400 ps and the noise samples 1 ns, the average was shortened from
+   100 ns to 40 ns, and the schedule to 4.05 µs with 150 ns steps. A run now
+   takes about 75 s at tt and at slow (``signoff sim signoff/frontend.toml
+   los_detector --corner tt --samples 0 -j 2``), still over the bench budget
+   of 1 minute, which ``signoff/pending`` records.
+
+Hysteresis at its limit
+   The first divider taps (v_a 7.6 mV, v_d 11.8 mV at the replica) gave
+   assert_ua 1.259 and deassert_ua 2.512 at tt, a hysteresis_db of 6.0,
+   because the front end's noise raises the rectified mean more at the assert
+   level than at the deassert level. The taps are now 220 Ω and 70 Ω
+   (v_a about 8.9 mV, v_d about 11.7 mV), which gives 1.585 and 2.512 µA and
+   4.0 dB.
+
+Hysteresis on the limits by rounding
+   With steps of 1 dB the hysteresis figure is a whole number of dB, and
+   with amplitudes rounded to three decimals it read 3.0005 or 6.0012 where the
+   true ratio was exactly 3 or 6 steps, so the rounding decided the row.
+   The steps are now 0.9 dB, whose multiples near the limits are 2.7, 3.6,
+   5.4 and 6.3 dB.
+
 Start-up
 --------
 

@@ -19,7 +19,7 @@ xrcas2bot vcas2 gnd gnd rppd w=1u l=79u  ; 20.5 kOhm
 xccas2 vcas2 vcc_la cap_cmim w=25.8u l=25.8u
 
 * input pair
-* Nx=1 at 200 uA keeps the input near 10 fF a side
+* Nx=1 at 200 uA for a small input capacitance
 xqinp s1_cp inp s1_ep gnd npn13G2 Nx=1
 xqinn s1_cn inn s1_en gnd npn13G2 Nx=1
 xrep s1_ep s1_tail gnd rppd w=2u l=1.2u  ; 170 Ohm beside 130 Ohm re for a gain of 4
@@ -31,8 +31,8 @@ xqcasp s1_outn vcas s1_cp gnd npn13G2 Nx=1
 xqcasn s1_outp vcas s1_cn gnd npn13G2 Nx=1
 
 * cascode bleeds
-* About 5 uA keeps each cascode on while its side of the pair is cut off, because the self-heating
-* model stops the transient ('timestep too small') at a cascode with no current.
+* About 5 uA keeps each cascode conducting while its side of the pair is cut off, so that
+* its emitter never floats.
 xrbleed_s1p s1_cp gnd gnd rppd w=0.5u l=595u
 xrbleed_s1n s1_cn gnd gnd rppd w=0.5u l=595u
 
@@ -69,7 +69,7 @@ xmsan ref_n present_bar tan vcc_la sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p p
 
 * rectifier pair
 * 16 instances a side, since the kit draws mismatch once per instance: 0.9 mV pair offset,
-* well under the 5 mV amplitude at the assert level
+* well under the 11 mV amplitude here at the assert level
 xqr2p_1 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
 xqr2p_2 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
 xqr2p_3 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
@@ -174,7 +174,7 @@ xrsink_ref rect_ref gnd gnd rppd w=0.5u l=69u
 xcref rect_ref gnd cap_cmim w=10u l=10u
 
 * comparator
-* 40 um2 a device for about 1.6 mV of pair offset, under 0.2 mV at the rectifier input
+* 40 um2 a device for about 1.6 mV of pair offset, about 0.3 mV at the rectifier input
 xmcp cmp_mirror average cmp_tail gnd sg13_hv_nmos w=20u l=2u ng=2 as=7.06p ad=3.8p ps=41.4u pd=20.76u
 xmcn cmp_out rect_ref cmp_tail gnd sg13_hv_nmos w=20u l=2u ng=2 as=7.06p ad=3.8p ps=41.4u pd=20.76u
 xmlp cmp_mirror cmp_mirror vcc_la vcc_la sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
