@@ -244,6 +244,19 @@ Hysteresis on the limits by rounding
    The steps are now 0.9 dB, whose multiples near the limits are 2.7, 3.6,
    5.4 and 6.3 dB.
 
+Level spread over mismatch (open)
+   Over five mismatch samples a corner (``signoff sim signoff/frontend.toml
+   los_detector --corner tt,slow,fast --samples 5 -j 2``) the assert level
+   spans 1.23 to 1.68 µA at tt, 1.11 to 1.68 µA at slow and from under
+   1 µA to 1.86 µA at fast, and the deassert level reaches past 2.82 µA at
+   fast. Every tt sample meets its rows. Slow sample 2 has 2.7 dB of
+   hysteresis, fast sample 2 never asserts and fast sample 4 never deasserts
+   within the sweep. The replica pair's offset (about 1 mV against the 9 mV
+   reference at 85 C) and the single followers of each rectifier are the
+   likely terms. More rectifier gain ahead of the followers, more followers
+   and more replica instances are the candidates, and ``signoff/pending``
+   holds the rows until one is in.
+
 Start-up
 --------
 
