@@ -225,9 +225,11 @@ Block bench too slow
    bleeds became rppd resistors (twelve fewer sg13_hv_nmos), the edges
    became 400 ps and the noise samples 1 ns, the average was shortened from
    100 ns to 40 ns, and the schedule to 4.05 µs with 150 ns steps. A run now
-   takes about 75 s at tt and at slow (``signoff sim signoff/frontend.toml
-   los_detector --corner tt --samples 0 -j 2``), still over the bench budget
-   of 1 minute, which ``signoff/pending`` records.
+   took about 75 s at tt (``signoff sim signoff/frontend.toml
+   los_detector --corner tt --samples 0 -j 2``), and fifteen runs at tt, slow
+   and fast with five samples each took about 12 minutes on two cores, about
+   95 s a run with the 0.9 dB schedule. Both are over the bench budget of
+   1 minute, which ``signoff/pending`` records.
 
 Hysteresis at its limit
    The first divider taps (v_a 7.6 mV, v_d 11.8 mV at the replica) gave
