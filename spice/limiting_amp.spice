@@ -1,7 +1,7 @@
 * Limiting amplifier
 
-* Gain chain, offset transconductor and bias. The offset filter is a subcircuit of its own,
-* so that the loop bench can open the loop between the filter and the transconductor.
+* Gain chain, offset transconductor and bias. The offset integrator is a subcircuit of its own,
+* so that the loop bench can open the loop between the integrator and the transconductor.
 .subckt limiting_amp_gain inp inn outp outn fbp fbn vcc_la gnd ib_la
 
 * bias mirror
@@ -32,8 +32,8 @@ xq1tail e1 ib_la t1 gnd npn13G2 Nx=8  ; 0.8 mA
 xr1tail t1 gnd gnd rppd w=8u l=3.6u
 
 * offset transconductor on the stage 1 loads
-* An nmos pair draws no gate current through the megohm filter. fbp high sinks more from s1p,
-* which lowers outp: negative feedback.
+* The integrator drives the gates. fbp high sinks more from s1p, which lowers outp: negative
+* feedback.
 xmcp s1p fbp tc gnd sg13_hv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; w=40u keeps 0.2 mA a side in weak inversion
 xmcn s1n fbn tc gnd sg13_hv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xqctail tc ib_la tct gnd npn13G2 Nx=4  ; 0.4 mA corrects about 35 mV at the input
@@ -120,17 +120,36 @@ cwire_outp outp gnd 20f
 cwire_outn outn gnd 20f
 .ends limiting_amp_gain
 
-* Offset filter
-.subckt limiting_amp_filter outp outn fbp fbn gnd
+* Offset integrator
+* A Miller integrator with a gain near 13 ahead of the transconductor raises the offset loop's
+* DC gain by that much, while the corner is still set by the input resistors, the Miller caps and
+* the transconductor alone.
+.subckt limiting_amp_integrator outp outn fbp fbn vcc_la gnd ib_la
+
+* input resistors
 * A short 20 kOhm first segment keeps the 0.26 pF of the long resistor's body off the output.
-xrfpa outp fpa gnd rppd w=0.5u l=38.6u
-xrfpb fpa fbp gnd rppd w=0.5u l=2686u  ; 1.38 MOhm
-xrfna outn fna gnd rppd w=0.5u l=38.6u
-xrfnb fna fbn gnd rppd w=0.5u l=2686u
-xcf fbp fbn cap_cmim w=115u l=115u  ; 20 pF across, 56 us with both resistors
-.ends limiting_amp_filter
+xrpa outp xpa gnd rppd w=0.5u l=38.6u
+xrpb xpa xp gnd rppd w=0.5u l=2686u  ; 1.38 MOhm
+xrna outn xna gnd rppd w=0.5u l=38.6u
+xrnb xna xn gnd rppd w=0.5u l=2686u
+
+* integrator pair
+* The gates take no current, so the megohm resistors add no offset. Its own offset reaches the
+* output unreduced, hence the large area.
+xmia fbn xp is gnd sg13_hv_nmos w=80u l=1u as=27.2p ad=27.2p ps=160.68u pd=160.68u  ; 10 uA a side near weak inversion
+xmib fbp xn is gnd sg13_hv_nmos w=80u l=1u as=27.2p ad=27.2p ps=160.68u pd=160.68u
+xrla vcc_la fbn gnd rppd w=0.5u l=115.6u  ; 60 kOhm, 0.6 V keeps the transconductor tail out of saturation at slow
+xrlb vcc_la fbp gnd rppd w=0.5u l=115.6u
+xcma fbn xp cap_cmim w=141u l=141u  ; 30 pF
+xcmb fbp xn cap_cmim w=141u l=141u
+
+* tail
+xrdrop is sink gnd rppd w=0.5u l=42.4u  ; 22 kOhm keeps the sink under 1.5 V of Vce
+xqsink sink ib_la sink_e gnd npn13G2 Nx=1  ; 20 uA
+xrsink sink_e gnd gnd rppd w=1u l=27u  ; 7.1 kOhm, 0.14 V for a fifth of the diode current
+.ends limiting_amp_integrator
 
 .subckt limiting_amp inp inn outp outn vcc_la gnd ib_la
 xgain inp inn outp outn fbp fbn vcc_la gnd ib_la limiting_amp_gain
-xfilter outp outn fbp fbn gnd limiting_amp_filter
+xintegrator outp outn fbp fbn vcc_la gnd ib_la limiting_amp_integrator
 .ends limiting_amp

@@ -65,7 +65,7 @@ cload_p outp 0 100f
 cload_n outn 0 100f
 rload outp outn 5k
 
-* second amplifier with the offset loop opened between filter and transconductor
+* second amplifier with the offset loop opened between integrator and transconductor
 .param va = 1
 .param ia = 0
 vloop_la loop_vcc_la 0 {vcc_la}
@@ -76,7 +76,8 @@ cloop_inp loop_inp 0 20f
 cloop_inn loop_inn 0 20f
 xloop_gain loop_inp loop_inn loop_outp loop_outn loop_fbp loop_fbn loop_vcc_la 0 loop_ib_la
 + limiting_amp_gain
-xloop_filter loop_outp loop_outn loop_filter_p loop_filter_n 0 limiting_amp_filter
+xloop_integrator loop_outp loop_outn loop_filter_p loop_filter_n loop_vcc_la 0 loop_ib_la
++ limiting_amp_integrator
 vprobe_p loop_fbp loop_filter_p dc 0 ac {va}
 vprobe_n loop_fbn loop_filter_n dc 0 ac {va} 180
 iprobe_p 0 loop_fbp dc 0 ac {ia}
@@ -87,22 +88,27 @@ rloop loop_outp loop_outn 5k
 
 * start near the bias point, because the self-heating HBT models stall from zero
 .nodeset v(ib_la)=0.88 v(loop_ib_la)=0.88
-+ v(outp)={vcc_la-0.18} v(outn)={vcc_la-0.18} v(xdut.fbp)={vcc_la-0.18} v(xdut.fbn)={vcc_la-0.18}
++ v(outp)={vcc_la-0.18} v(outn)={vcc_la-0.18} v(xdut.fbp)={vcc_la-0.6} v(xdut.fbn)={vcc_la-0.6}
 + v(xdut.xgain.s1p)={vcc_la-0.22} v(xdut.xgain.s1n)={vcc_la-0.22} v(xdut.xgain.f1p)={vcc_la-1.03} v(xdut.xgain.f1n)={vcc_la-1.03}
 + v(xdut.xgain.s2p)={vcc_la-0.15} v(xdut.xgain.s2n)={vcc_la-0.15} v(xdut.xgain.f2p)={vcc_la-0.96} v(xdut.xgain.f2n)={vcc_la-0.96}
 + v(xdut.xgain.s3p)={vcc_la-0.15} v(xdut.xgain.s3n)={vcc_la-0.15} v(xdut.xgain.f3p)={vcc_la-0.96} v(xdut.xgain.f3n)={vcc_la-0.96}
 + v(xdut.xgain.e1)={vdd-1.35} v(xdut.xgain.e2)=0.7 v(xdut.xgain.e3)=0.7 v(xdut.xgain.e4)=0.7 v(xdut.xgain.vcas)={vcc_la-0.29}
-+ v(xdut.xgain.tc)={vcc_la-1.25} v(xdut.xgain.c1p)={vcc_la-0.83} v(xdut.xgain.c1n)={vcc_la-0.83}
++ v(xdut.xgain.tc)={vcc_la-1.58} v(xdut.xgain.c1p)={vcc_la-0.83} v(xdut.xgain.c1n)={vcc_la-0.83}
 + v(xdut.xgain.c2p)={vcc_la-1.12} v(xdut.xgain.c2n)={vcc_la-1.12} v(xdut.xgain.c3p)={vcc_la-1.12} v(xdut.xgain.c3n)={vcc_la-1.12}
 + v(xdut.xgain.c4p)={vcc_la-1.11} v(xdut.xgain.c4n)={vcc_la-1.11}
-+ v(loop_outp)={vcc_la-0.18} v(loop_outn)={vcc_la-0.18} v(loop_fbp)={vcc_la-0.18} v(loop_fbn)={vcc_la-0.18}
++ v(xdut.xintegrator.xp)={vcc_la-0.18} v(xdut.xintegrator.xn)={vcc_la-0.18} v(xdut.xintegrator.xpa)={vcc_la-0.18} v(xdut.xintegrator.xna)={vcc_la-0.18}
++ v(xdut.xintegrator.is)={vcc_la-1.13} v(xdut.xintegrator.sink)={vcc_la-1.55} v(xdut.xintegrator.sink_e)=0.14
++ v(loop_outp)={vcc_la-0.18} v(loop_outn)={vcc_la-0.18} v(loop_fbp)={vcc_la-0.6} v(loop_fbn)={vcc_la-0.6}
++ v(loop_filter_p)={vcc_la-0.6} v(loop_filter_n)={vcc_la-0.6}
 + v(xloop_gain.s1p)={vcc_la-0.22} v(xloop_gain.s1n)={vcc_la-0.22} v(xloop_gain.f1p)={vcc_la-1.03} v(xloop_gain.f1n)={vcc_la-1.03}
 + v(xloop_gain.s2p)={vcc_la-0.15} v(xloop_gain.s2n)={vcc_la-0.15} v(xloop_gain.f2p)={vcc_la-0.96} v(xloop_gain.f2n)={vcc_la-0.96}
 + v(xloop_gain.s3p)={vcc_la-0.15} v(xloop_gain.s3n)={vcc_la-0.15} v(xloop_gain.f3p)={vcc_la-0.96} v(xloop_gain.f3n)={vcc_la-0.96}
 + v(xloop_gain.e1)={vdd-1.35} v(xloop_gain.e2)=0.7 v(xloop_gain.e3)=0.7 v(xloop_gain.e4)=0.7 v(xloop_gain.vcas)={vcc_la-0.29}
-+ v(xloop_gain.tc)={vcc_la-1.25} v(xloop_gain.c1p)={vcc_la-0.83} v(xloop_gain.c1n)={vcc_la-0.83}
++ v(xloop_gain.tc)={vcc_la-1.58} v(xloop_gain.c1p)={vcc_la-0.83} v(xloop_gain.c1n)={vcc_la-0.83}
 + v(xloop_gain.c2p)={vcc_la-1.12} v(xloop_gain.c2n)={vcc_la-1.12} v(xloop_gain.c3p)={vcc_la-1.12} v(xloop_gain.c3n)={vcc_la-1.12}
 + v(xloop_gain.c4p)={vcc_la-1.11} v(xloop_gain.c4n)={vcc_la-1.11}
++ v(xloop_integrator.xp)={vcc_la-0.18} v(xloop_integrator.xn)={vcc_la-0.18} v(xloop_integrator.xpa)={vcc_la-0.18} v(xloop_integrator.xna)={vcc_la-0.18}
++ v(xloop_integrator.is)={vcc_la-1.13} v(xloop_integrator.sink)={vcc_la-1.55} v(xloop_integrator.sink_e)=0.14
 
 .control
 set num_threads=1
@@ -154,6 +160,8 @@ set la_collectors = ( $la_collectors vcc_la vcc_la xdut.xgain.f2ca xdut.xgain.f2
 set la_emitters = ( $la_emitters xdut.xgain.f2p xdut.xgain.f2n xdut.xgain.f2sa xdut.xgain.f2sb )
 set la_collectors = ( $la_collectors vcc_la vcc_la xdut.xgain.f3ca xdut.xgain.f3cb )
 set la_emitters = ( $la_emitters xdut.xgain.f3p xdut.xgain.f3n xdut.xgain.f3sa xdut.xgain.f3sb )
+set la_collectors = ( $la_collectors xdut.xintegrator.sink )
+set la_emitters = ( $la_emitters xdut.xintegrator.sink_e )
 
 * 0101 edges at 1.25 Gb/s, judged after 8 ns
 tran 2p 16n 0 2p
