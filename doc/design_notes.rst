@@ -129,10 +129,16 @@ npn13G2 pairs of about 12.8 dB each, with an emitter follower between
 stages. The first pair takes the post-amplifier outputs directly, because
 their common mode (1.8 to 2.1 V) leaves no room for a follower and a tail
 below it. The offset loop takes OUTP and OUTN through 1.4 MΩ of rppd a side
-into 20 pF of cap_cmim across the pair of nodes, and an sg13_hv_nmos pair
-steers up to 0.4 mA between the first stage's loads. The figures below come
-from ``signoff sim signoff/frontend.toml limiting_amp --corner CORNER -j 2``
-on the design as it stood then, unless another command is named.
+into a Miller integrator, an sg13_hv_nmos pair with 60 kΩ loads and 30 pF
+of cap_cmim from each drain back to its gate. Its gain of about 13 sits
+ahead of a second sg13_hv_nmos pair, which steers up to 0.4 mA between the
+first stage's loads. The corner is set by the input resistors, the Miller
+capacitors and the transconductor, so the integrator's gain raises the
+loop's DC gain without moving it. The figures below come from ``signoff sim
+signoff/frontend.toml limiting_amp --corner CORNER -j 2`` on the design as
+it stands, unless another command is named. The nominal run is listed, and
+the offset row also gives the largest of its five mismatch samples, which
+the same command runs because the row has ``samples = 5``.
 
 .. list-table::
    :header-rows: 1
@@ -142,44 +148,52 @@ on the design as it stood then, unless another command is named.
      - slow
      - fast
    * - gain at 100 MHz (dB)
-     - 50.97
-     - 53.82
-     - 44.85
+     - 50.72
+     - 53.50
+     - 44.65
    * - -3 dB bandwidth (MHz)
-     - 3248
-     - 2985
-     - 3513
+     - 3328
+     - 3088
+     - 3565
    * - limited swing (mV peak-to-peak)
      - 639
      - 668
-     - 598
+     - 597
    * - slower 20 to 80% edge (ps)
-     - 50.7
-     - 52.9
-     - 54.0
+     - 50.8
+     - 53.0
+     - 54.2
    * - offset loop corner (kHz)
-     - 199
-     - 227
-     - 123
+     - 186
+     - 203
+     - 122
    * - offset loop phase margin (deg)
-     - 91.0
-     - 90.7
-     - 92.1
+     - 81.3
+     - 78.8
+     - 85.1
    * - output offset after a 4 mV input step (mV)
-     - 13.0
-     - 13.1
-     - 12.8
+     - 1.1
+     - 1.0
+     - 1.3
+   * - the same, largest of five mismatch samples (mV)
+     - 6.5
+     - 5.8
+     - 8.4
    * - input capacitance a side (fF)
      - 27.3
      - 29.2
      - 25.4
    * - VCC_LA power, bias current included (mW)
      - 12.6
-     - 11.6
+     - 11.7
      - 13.5
 
+Over the same mismatch samples the corner reaches at most 211, 227 and
+143 kHz and the phase margin falls to 79.7, 77.0 and 83.8 degrees at tt,
+slow and fast.
+
 ``signoff sim signoff/crossings.toml limiting_amp -j 2`` gives a largest Vce
-of 1.400 V at fast_la_high (ff, VCC 2.375 V, VCC_LA 2.625 V, 85 C, at the
+of 1.367 V at fast_la_high (ff, VCC 2.375 V, VCC_LA 2.625 V, 85 C, at the
 offset transconductor's tail) and 1.299 V at slow_la_low (ss, VCC 2.625 V,
 VCC_LA 2.375 V, 0 C, at the first stage's tail), with the input swept to
 200 mV either way.
@@ -220,28 +234,58 @@ Operating point from zero
    After each ``reset`` the operating point of the offset transient needed
    gmin stepping, once after "The temperature limiting function received
    NaN". Node sets near the bias point, written from VCC_LA, now give a
-   clean run at tt. At slow and fast the first points of the two headroom
-   sweeps still need gmin stepping, after the same message at slow, and
-   converge. A run with a step of 5 mV in place of 20 mV gave the same
-   figures and the same stepping, so the sweep keeps 20 mV.
+   clean operating point, ac and transient at tt. At every corner the first
+   points of the two headroom sweeps still need gmin stepping, after the same
+   message, and converge. At fast the offset transient's operating point also
+   needs true gmin stepping, with the integrator as without it. A run with a
+   step of 5 mV in place of 20 mV gave the same figures and the same
+   stepping, so the sweep keeps 20 mV.
 
-Offset over mismatch (not mended)
-   The loop's DC gain is about 50, so the amplifier passes its own input
-   offset to the output multiplied by about 7. ``signoff sim
-   signoff/frontend.toml limiting_amp --corner tt --samples 5 -j 2`` gives
-   an output offset from 3.1 to 69.3 mV (σ 26.6 mV), against the 20 mV of
-   the la_offset_mv row, which is judged without mismatch. A loop gain high
-   enough for the first pair's ΔVbe (σ 3.7 mV) at a corner under 500 kHz
-   needs a loop time constant of a few hundred µs, several times the 56 µs
-   of the present filter, or an integrator with gain ahead of the
-   transconductor. The same runs give a phase margin from 79 to 109 degrees.
-   The item stands in ``signoff/pending``.
+Offset over mismatch
+   With a passive RC filter (1.4 MΩ a side, 20 pF across) the loop's DC
+   gain was about 50, so the amplifier passed its own input offset to the
+   output multiplied by about 7. ``signoff sim signoff/frontend.toml
+   limiting_amp --corner tt --samples 5 -j 2`` gave an output offset from
+   3.1 to 69.3 mV (σ 26.6 mV) against 20 mV. A passive filter cannot raise
+   the DC gain without raising the corner, because the corner is the loop's
+   DC gain times the filter's pole. The Miller integrator adds a gain of
+   about 13 at the same corner. Its own offset reaches the output
+   unreduced, so its pair is 80 µm by 1 µm (7 mV·µm of kit ΔVth, about
+   1.1 mV for the pair), and its gates take no current through the megohm
+   resistors. The same command now gives 0.29 to 6.52 mV at tt, and
+   ``--corner slow`` and ``--corner fast`` give at most 5.77 and 8.44 mV.
+
+Integrator headroom
+   The sg13_hv_nmos pair needs a Vgs of 0.89 V at fast and 0.98 V at slow at
+   10 µA, which leaves room for its loads to drop 0.6 V with about 0.5 V of
+   Vds at fast. The drop also sets the transconductor's gates 0.6 V under
+   VCC_LA, and a larger one would raise the gain but push the
+   transconductor's tail towards saturation at slow (0.74 V on its collector
+   with the present drop). The 22 kΩ above the integrator's 20 µA sink keeps
+   the sink's Vce between 0.6 V at slow and 1.0 V at fast. These voltages
+   are the operating points of ``signoff sim signoff/frontend.toml
+   limiting_amp --corner slow`` and ``--corner fast``, with the integrator's
+   nodes printed from the bench while it was sized.
+
+Noise capacitor across the integrator outputs (removed)
+   A 1 pF capacitor across the integrator outputs, to keep the integrator's
+   noise off the transconductor above 20 MHz, left the circuit's DC
+   solution unchanged but made the first point of both headroom sweeps fail
+   at tt (gmin and source stepping failed at the bias diode). Single
+   operating points in place of the sweeps failed at fast and, because a
+   source with a DC value takes it in the transient's operating point, would
+   have started the offset transient balanced. The capacitor was removed and
+   the sweeps kept.
 
 Input noise (not simulated)
    The bench runs no .noise. By hand, the first pair's collector shot noise
    and base resistance, its loads and the transconductor give about
-   2.5 nV/√Hz at the input, or about 0.15 mV rms over a 3.5 GHz noise band,
-   against the front end's 0.75 mV rms at OUTP − OUTN.
+   2.5 nV/√Hz at the input. Above the loop's corner the Miller capacitors
+   tie each integrator drain to its gate, so the drain sees 1/gm in parallel
+   with its 60 kΩ load, and the integrator pair and loads add about
+   1.4 nV/√Hz at the input through the transconductor. Together that is
+   about 2.9 nV/√Hz, or about 0.17 mV rms over a 3.5 GHz noise band, against
+   the front end's 0.75 mV rms at OUTP − OUTN.
 
 Whole circuit
 -------------
