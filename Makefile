@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all deps tools build gds plot extract run logic test unit signoff tables robustness flow dac-linearity trim-inputs trim-record noise-spectrum plots characteristics clean
+.PHONY: all deps tools build gds plot extract run logic test unit signoff tables robustness receiver flow dac-linearity trim-inputs trim-record noise-spectrum plots characteristics clean
 .DELETE_ON_ERROR:
 
 all: deps build run
@@ -78,6 +78,10 @@ tables: | $(VENV)/ready
 # convergence sweep of cal and frontend at the corners and two crossings, outside CI
 robustness: deps build
 	$(PYTHON) tb/robustness.py
+
+# receiver decks at the typical corner, outside CI (about 30 minutes on two cores)
+receiver: deps build
+	$(SIGNOFF) sim tb/receiver.toml receiver_dark receiver_light --corner tt -j 2 --out build/receiver
 
 # logic through the stock OpenROAD flow, outside signoff, in build/flow
 flow:

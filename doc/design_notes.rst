@@ -287,6 +287,59 @@ Input noise (not simulated)
    about 2.9 nV/√Hz, or about 0.17 mV rms over a 3.5 GHz noise band, against
    the front end's 0.75 mV rms at OUTP − OUTN.
 
+Replica DC DAC
+--------------
+
+Full code sweep too slow
+   The first bench swept all 1024 codes in one .dc. Every point flips some
+   of the cross-coupled level shifters, so each needed gmin stepping, and one
+   run took about 3.6 minutes of one core. The bench now reads the 21 codes
+   on either side of each carry (2^b − 1 and 2^b) and 1023. Each step of a
+   binary DAC equals the step at the first carry of the same bit, and the
+   five tt samples gave the same least step (−0.47 against −0.48 LSB of
+   DNL) from both benches. A run now takes about 3 s.
+
+Low-end step above 0.125 µA
+   With the source diode at 64 units the step read 0.1253 µA at tt, because
+   the cascodes pull the ratio up by 0.2%. The diode is now 68 units, so the
+   step is 0.118 µA and the range 120.6 µA at tt (120.2 µA at slow,
+   120.9 µA at fast, ``signoff sim signoff/frontend.toml dc_dac``).
+
+Whole circuit and receiver
+--------------------------
+
+Logic path lowercased
+   In a clone under a path with capitals ngspice lowercased the absolute
+   path of the compiled logic in ``sim_args``, Icarus opened no file, and the
+   run went on with DONE never raised. Every bench that co-simulates is now
+   a command that copies ``build/rtl/frontend_logic.vvp`` into its run
+   folder, where ``tb/cosim.sp`` loads it by its bare name, and a run that
+   prints Icarus's "Unable to open input file" or a port count mismatch is
+   stopped at that line.
+
+Post-amplifier bench without its node sets
+   Once the post-amplifier bench took its inputs and cascode bias from the
+   real core, its operating point at 85 C failed in gmin and source
+   stepping at tt and fast. The post-amplifier node sets of the
+   whole-circuit benches mend it.
+
+Receiver operating point
+   The first receiver run failed its operating point in gmin and source
+   stepping, with the limiting amplifier's resistors out of range. The
+   receiver decks now carry the limiting amplifier's node sets from its
+   block bench.
+
+Receiver decks over their time budget
+   The receiver deck from dark (two calibrations, 13.9 µs) had not finished
+   after 20 minutes of one core at tt. A 1 µs piece of it took 91 s at tt
+   with 10634 time points (0.094 ns apart on average, against 0.25 ns in the
+   calibration bench). Without the seeded input noise the same piece took
+   85% of that time, so the noise is not the cause. The limiting
+   amplifier's 50 ps edges, driven by every disturbance at OUTP − OUTN in
+   the dark, and the detector's 76 self-heating npn13G2 set the step and
+   the cost. The decks therefore run outside CI (``make receiver``), and
+   the item stands in ``signoff/pending``.
+
 Whole circuit
 -------------
 

@@ -290,3 +290,130 @@ each row, not by a review of the plan.
 The runs behind C1 also gave a trimmed offset of at most 2.73 mV over twelve
 samples at tt, with untrimmed offsets up to 23.6 mV, and every injected
 offset landed within one code wherever the run completed.
+
+Third round: the landed design and the receiver
+-----------------------------------------------
+
+The landed design was read as a designer would, with single-corner runs of
+its decks, and run on a clean clone in a path with capitals. The receiver
+plan (DC loop into the replica, limiting amplifier, loss-of-signal detector)
+was then read by hand against the specification and the tool notes. These
+cases came out of both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - In a clone under a path with capitals, ngspice lowercases the
+       absolute path of the compiled logic in ``sim_args``, Icarus opens no
+       file, and the run goes on with the logic's outputs stuck, so
+       ``make`` ends with DONE never raised.
+     - high
+     - The bench commands copy ``build/rtl/frontend_logic.vvp`` into each
+       run folder, and ``tb/cosim.sp`` loads it by its bare lowercase name.
+       The calibration bench became a command for that reason. A run whose
+       co-simulation loads no logic is stopped at the first such line with
+       a plain error.
+     - ``tests/test_cosim.py`` runs the search from a folder named with
+       capitals and checks that a missing logic stops the run; the
+       newcomer ``make`` in a path with capitals.
+   * - R20
+     - The datasheet's pin table said OUTP − OUTN falls as the photocurrent
+       rises.
+     - high
+     - The pin table is corrected from a simulation: −0.56 mV dark and
+       +35.18 mV at 10 µA at tt and 27 C.
+     - ``output_dark_mv`` and ``output_10ua_mv`` of the ac bench, named in
+       the datasheet.
+   * - R21
+     - Trimmed dark, the output under light sits off zero (33.9 mV at 10 µA
+       of average photocurrent) and the gain falls at 50 and 100 µA, while
+       the whole-circuit bench judged bits about the pattern's mean.
+     - high
+     - The replica DC DAC (``spice/dc_dac.spice``) and the tracking loop
+       (``rtl/dc_track.sv``) cancel the average photocurrent at the
+       replica, and the receiver decks judge bits about zero at the limiting
+       amplifier's output.
+     - The receiver decks ``tb/receiver_dark.sp`` and
+       ``tb/receiver_light.sp``, run outside CI (``make receiver``), and the
+       rows ``dc_dac_range``, ``dc_dac_step``, ``dc_dac_monotonic`` and
+       ``dc_dac_capacitance`` in CI.
+   * - R22
+     - The post-amplifier bench biased its cascodes from an ideal
+       2 Vbe + 0.15 V, 0.1 V above the real string at fast and 85 C, so its
+       Vce margin read 0.17 V where the whole circuit has 25 to 50 mV.
+     - medium
+     - ``tb/blocks/postamp.sp`` now takes its inputs and cascode bias from
+       the real TIA core with its photodiode, dark and at 100 µA.
+     - Row ``postamp_vce`` of ``signoff/crossings.toml``: 1.4735 V at fast
+       and 85 C (``signoff sim signoff/crossings.toml postamp``).
+   * - R23
+     - The datasheet labelled as extraction rows whose figure or worst
+       device is set by a schematic block, and gave power at tt alone.
+     - medium
+     - ``doc/characteristics.py`` labels every whole-circuit row
+       "schematic, with the extracted core", and the stretch rows
+       ``power_every_corner``, ``vcc_current`` and ``vddd_current`` give
+       power and currents at every corner.
+     - The characteristics table of the datasheet.
+   * - R24
+     - A DC loop that acquires once and then tracks slowly took 32 to 64 µs
+       from 20 to 100 µA of light, against 10 µs.
+     - high
+     - A fast gear with a doubling step up to 16 codes, entered on 32
+       agreeing decisions (the plan's 4 dithered the code on 9758 of 22352
+       judged cycles of the logic bench) and left on a sign change.
+     - ``logic_bench`` (light steps of 10, 50 and 100 µA up and down from
+       the slow gear, each acquired within 106 cycles) and
+       ``acquisition_us`` of the receiver decks.
+   * - R25
+     - A slow gear stepping on windows of agreeing decisions dithers into
+       the data band and wanders on a correlated decision stream.
+     - high
+     - An accumulator slow gear stepping at ±64 with a hold after a
+       reversal, a 0.118 µA step at the low end, and centring judged against
+       the trimmed dark level.
+     - The correlated PRBS-7 cases of ``logic_bench``, its printed
+       ``tracking_code_steps``, and ``centring_mv`` of the receiver decks.
+   * - R26
+     - In a chain of pairs driven through followers, the off device of a
+       limited stage sees two Vbe, over 1.5 V.
+     - high
+     - Every pair of the limiting amplifier is cascoded.
+     - ``vce_max_v`` of the ``limiting_amp`` bench and row ``la_vce`` of
+       ``signoff/crossings.toml`` with VCC and VCC_LA at opposite ends.
+   * - R27
+     - A DC-coupled rectifier sees the npn13G2 pair offset beside a
+       ±3.6 mV assert level, so a third of dark parts would never assert.
+     - high
+     - AC coupling near 3 MHz, a rectifier pair of 16 instances a side
+       after a gain of about 4, and a replica reference.
+     - Rows ``los_assert_ua``, ``los_deassert_ua``, ``los_hysteresis_db``
+       and ``los_time_us`` over five samples a corner. Fast samples 2 and
+       4 and slow sample 2 still miss, listed in ``signoff/pending``.
+   * - R28
+     - One whole-circuit receiver deck would need about an hour of one core
+       at slow.
+     - medium
+     - Three decks, each with its own calibration, and short block benches
+       for the limiting amplifier and the detector.
+     - Each deck's CPU time, recorded in ``doc/design_notes.rst``. The
+       decks still exceed their 10-minute budget, so they run outside CI
+       and stand in ``signoff/pending``.
+   * - R29
+     - A swapped offset-correction transconductor passes an .op, an .ac
+       corner and a margin taken as 180° plus the phase at unity gain.
+     - medium
+     - The offset is taken from a transient started off balance, and both
+       margin measures (``tb/measure/stb.inc`` and
+       ``tb/measure/limiting_amp.inc``) print no margin when the
+       low-frequency phase is not that of negative feedback.
+     - The faults ``offset_loop_sign`` and ``offset_loop_sign_margin``, and
+       the positive-feedback known-answer cases in
+       ``tests/test_measure.py``.
