@@ -6,7 +6,10 @@ receiver on IHP SG13G2. It converts the current of a 1 pF photodiode into a
 differential voltage for a limiting amplifier, with at least 60 dBΩ of
 transimpedance and a −3 dB bandwidth above 900 MHz, from one 2.5 V supply.
 After each reset it trims its own output offset in 79 cycles of a 20 MHz
-clock and asserts DONE, so the next stage receives a centred signal.
+clock and asserts DONE, so the next stage receives a centred signal. After
+DONE a DC loop sources the average photocurrent into the replica input, so the
+output stays centred under light. The receiver top adds a limiting amplifier
+and a loss-of-signal detector on a supply of their own.
 
 The input stage is a bipolar common-emitter TIA sized for the least C_T/gm,
 with an identical replica TIA on a 1 pF dummy capacitor as the differential
@@ -14,6 +17,8 @@ reference. A resistively loaded npn13G2 differential pair amplifies the
 difference. A 6-bit current DAC steers trim current into the post-amplifier
 loads, away from the photodiode node, and a StrongARM comparator behind a
 low-pass filter gives the offset's sign to a successive-approximation search.
+The same comparator drives the DC loop, whose 10-bit DAC feeds the replica
+input from VCC.
 
 Block diagram
 -------------
@@ -28,26 +33,34 @@ Block diagram
                     └──── tia_core ────┘       └─────────┘
                                                   ▲    │
                                IOUTP, IOUTN ──────┘    └─► cal_filter ─► comparator ─ CMP ─┐
-                      trim_dac ◄── D[5:0] ◄── trim_sar (calibration logic) ◄───────────────┘
-                                                        ▲ CLK, RST_N       │ DONE
+                      trim_dac ◄── D[5:0] ◄── frontend_logic (search, DC tracking) ◄───────┘
+       REP_IN ◄── dc_dac ◄── R[9:0] ◄──────────┘  ▲ CLK, RST_N        │ DONE
 
-========== =========================================== ==========================
-Block      Function                                    Source
-========== =========================================== ==========================
-tia_core   signal and replica TIAs, cascode bias       ``spice/tia_core.spice``,
-                                                       drawn by
-                                                       ``layout/tia_core.py``
-postamp    npn13G2 differential pair with cascodes     ``spice/postamp.spice``
-trim_dac   6-bit binary sg13_hv current DAC            ``spice/trim_dac.spice``
-cal_filter 10 kΩ and 1 pF low-pass, each side          ``spice/cal_filter.spice``
-comparator StrongARM latch with level shifters         ``spice/comparator.spice``
-trim_sar   search with a majority of 7 on every bit    ``rtl/trim_sar.sv``
-========== =========================================== ==========================
+    OUTP, OUTN ──► limiting_amp ── LA_OUTP, LA_OUTN ──► next stage
+               └─► los_detector ── LOS
+
+============= ========================================================= =========================================================
+Block         Function                                                  Source
+============= ========================================================= =========================================================
+tia_core      signal and replica TIAs, cascode bias                     ``spice/tia_core.spice``, drawn by ``layout/tia_core.py``
+postamp       npn13G2 differential pair with cascodes                   ``spice/postamp.spice``
+trim_dac      6-bit binary sg13_hv current DAC                          ``spice/trim_dac.spice``
+dc_dac        10-bit binary sg13_hv pmos DAC into REP_IN                ``spice/dc_dac.spice``
+level_shifter VDDD to VCC shifter of both DACs                          ``spice/level_shifter.spice``
+cal_filter    10 kΩ and 1 pF low-pass, each side                        ``spice/cal_filter.spice``
+comparator    StrongARM latch with level shifters                       ``spice/comparator.spice``
+limiting_amp  four cascoded npn13G2 CML stages, integrating offset loop ``spice/limiting_amp.spice``
+los_detector  AC-coupled mean rectifier, replica reference, hysteresis  ``spice/los_detector.spice``
+trim_sar      search with a majority of 7 on every bit                  ``rtl/trim_sar.sv``
+dc_track      DC tracking loop with a slow and a fast gear              ``rtl/dc_track.sv``
+============= ========================================================= =========================================================
 
 Pins
 ----
 
-The front end (``frontend`` in ``spice/frontend.spice``) has these pins.
+The front end (``frontend`` in ``spice/frontend.spice``) has these pins. The
+receiver top (``receiver`` in ``spice/receiver.spice``) has the same pins but
+OUTP and OUTN, which stay inside it, and adds the receiver pins below.
 
 ========== ========= ==========================================================
 Pin        Direction Description
@@ -60,12 +73,28 @@ clk        input     20 MHz calibration clock, 0 to VDDD
 cmp        output    comparator decision to the logic, 1 when OUTP is above OUTN
 d0 to d5   input     trim code from the logic, d0 the least significant bit; a
                      higher code lowers OUTP − OUTN
+r0 to r9   input     DC code from the logic, r0 the least significant bit; a
+                     higher code sources more current into REP_IN and lowers
+                     OUTP − OUTN
 vcc        supply    analog supply
 vddd       supply    logic supply
 gnd        supply    ground and substrate
 ib_cas     input     cascode bias current, drawn from VCC
 ib_dac     input     DAC unit current, drawn from VCC
+ib_dc      input     DC DAC reference current, drawn from VCC
 ========== ========= ==========================================================
+
+================ ========= ====================================================
+Pin              Direction Description
+================ ========= ====================================================
+la_outp, la_outn output    limiting amplifier output, LA_OUTP − LA_OUTN
+                           positive for light
+los              output    loss of signal on VDDD, high when no signal is
+                           detected
+vcc_la           supply    limiting amplifier and detector supply
+ib_la            input     limiting amplifier bias current, drawn from VCC_LA
+ib_los           input     detector bias current, drawn from VCC_LA
+================ ========= ====================================================
 
 OUTP − OUTN rises as the photocurrent rises. At tt and 27 C with the code at 32
 and the DC code at 0 it reads −0.56 mV dark and +35.18 mV with 10 µA of steady
@@ -74,7 +103,8 @@ photocurrent (``output_dark_mv`` and ``output_10ua_mv`` of
 DC-coupled next stage must take OUTP as its non-inverting input to see light
 as a 1.
 
-The calibration logic ``trim_sar`` has these ports.
+The logic top ``frontend_logic`` (``rtl/frontend_logic.sv``) holds the
+search ``trim_sar`` and the tracking loop ``dc_track`` and has these ports.
 
 ========== ========= ==========================================================
 Port       Direction Description
@@ -86,6 +116,8 @@ cmp        input     comparator decision
 code[5:0]  output    trim code, to d5 to d0 through non-inverting kit buffers
                      (``sg13g2_buf_1``)
 done       output    asserted when the search ends, held until the next reset
+dc_code    output    DC code dc_code[9:0], to r9 to r0 through non-inverting
+                     kit buffers, 0 in reset and during the search
 ========== ========= ==========================================================
 
 Operating conditions
@@ -96,12 +128,15 @@ Parameter                                   Min          Typ      Max
 =========================================== ============ ======== ============
 VCC                                         2.375 V      2.5 V    2.625 V
 VDDD                                        1.08 V       1.2 V    1.32 V
+VCC_LA                                      2.375 V      2.5 V    2.625 V
 junction temperature                        0 C          27 C     85 C
 photocurrent                                0                     100 µA
 photodiode capacitance                                   1 pF
 photodiode series resistance                             20 Ω
 ib_cas, drawn from VCC                                   100 µA
 ib_dac, drawn from VCC                                   6.5 µA
+ib_dc, drawn from VCC                                    8 µA
+ib_la and ib_los, each drawn from VCC_LA                 100 µA
 clk frequency                                            20 MHz
 clk rise and fall time                                   1 ns
 load on each output                                      100 fF
@@ -113,6 +148,12 @@ so that the core has settled before the search starts. Calibrate with the
 photodiode dark. Every reset starts the search again from code 32 and keeps
 no state, so you can recalibrate at any time by pulsing RST_N low.
 
+The photocurrent range is 0 to 100 µA. Above it the signal TIA's follower
+loses its current, which falls by the photocurrent times (1 + Rf/Rsink), and
+near 1 mA it cuts off, so the output no longer follows the light and its
+collector-emitter voltage reaches VCC − TIA_OUT. No overload current is
+specified or simulated.
+
 Electrical characteristics
 --------------------------
 
@@ -122,9 +163,12 @@ fast (ff, 2.625 V, 85 C, low resistors and capacitors, fast HBT). The ac,
 noise and stability rows are also run at 0, 27 and 85 C at each corner, the
 start-up row at 0 and 85 C, and the offset rows over five mismatch samples a
 corner. Typ is the value at tt and 27 C, or the median of the tt samples.
-Every analog figure simulates the extracted TIA core (its drawn layout with
-the wiring capacitance that signoff extracts) and the other blocks as
-schematics, so its source is given as extraction. The model row compares the
+Every whole-circuit figure simulates the extracted TIA core (its drawn layout
+with the wiring capacitance that signoff extracts) and the other blocks as
+schematics, so its source is given as "schematic, with the extracted core",
+because a schematic block can set the figure or hold the worst device. Only
+the core's own row is pure extraction. The limiting amplifier, detector and
+DC DAC rows come from their block benches on schematics. The model row compares the
 model with a .noise run of the same circuit. The noise figures are estimates
 from .noise, and the whole-circuit runs inject seeded noise sized from .noise
 and from the comparator's own estimate, because ngspice devices are silent in
@@ -247,8 +291,9 @@ replica, signal, the resistors are drawn from unit rsil segments
 interdigitated between the two TIAs, and the dummy capacitor sits beside the
 replica input. The picture is written by ``layout/plot.py`` (``make plot``).
 The logic is placed and routed by the stock OpenROAD flow
-(``make flow``): 128 standard cells, 25 of them flip-flops, in 2249.9 µm² of
-cells on a 117.5 µm square, with no routing violation. Its routed layout is
+(``make flow``): 483 standard cells, 57 of them flip-flops, in 7016.3 µm² of
+cells on a 184.0 µm square, with no routing violation (``python3
+flow/run_flow.py`` with NUM_CORES=1). Its routed layout is
 not part of the analog core.
 
 Open items

@@ -5,7 +5,10 @@ receiver on IHP SG13G2. It turns the current of a 1 pF photodiode into a
 differential voltage for a limiting amplifier, with 60 dBΩ to 900 MHz, from
 one 2.5 V supply. At start-up it trims its own output offset with a
 successive-approximation search and raises DONE, so the next stage receives a
-centred signal.
+centred signal. After DONE a DC loop sources the average photocurrent into the
+replica input, so the output stays centred under light. The receiver top
+(`spice/receiver.spice`) adds a limiting amplifier and a loss-of-signal
+detector on their own supply VCC_LA.
 
 ```
  VCC ─ VPD ─┬─────────────────────────────┐
@@ -16,8 +19,11 @@ centred signal.
                 └──── tia_core ────┘       └─────────┘
                                               ▲    │
                            IOUTP, IOUTN ──────┘    └─► cal_filter ─► comparator ─ CMP ─┐
-                  trim_dac ◄── D[5:0] ◄── trim_sar (SystemVerilog, co-simulated) ◄──────┘
-                                                    ▲ CLK, RST_N       │ DONE
+                  trim_dac ◄── D[5:0] ◄── frontend_logic (co-simulated) ◄────────────────┘
+   REP_IN ◄── dc_dac ◄── R[9:0] ◄──────────┘          ▲ CLK, RST_N       │ DONE
+
+ OUTP, OUTN ──► limiting_amp ── LA_OUTP, LA_OUTN ──► next stage
+            └─► los_detector ── LOS
 ```
 
 ## Results
@@ -87,6 +93,7 @@ with it.
 | `make unit` | the set-up, the build, the core's extraction (`signoff extract`, whose net names the benches use) and the unit tests |
 | `make logic` | the front-end logic's own testbenches (the search, and the search with the tracking loop under light) and their reset tests in Icarus, compiled from `rtl/`, printing `failures`, `unknown_outputs` and the reported `tracking_code_steps` (logs in `build/logic`) |
 | `make gds` | draws the TIA core into `build/gds/tia_core.gds` (part of `make`); `make plot` also redraws `doc/tia_core_layout.png` |
+| `make receiver` | the receiver decks from dark and under light at tt, outside CI (`tb/receiver.toml`, about 30 minutes on two cores), judging every bit about zero at LA_OUTP − LA_OUTN, the centring under light and the acquisition |
 | `make robustness` | the convergence sweep, outside CI: cal (ten samples) and frontend at tt, slow, fast and two crossings, listing the runs that the simulator voided (about 45 minutes on the extracted core with `python3 tb/robustness.py -j 6`, the run recorded in `doc/design_notes.rst`) |
 | `make flow` | runs the front-end logic through the stock OpenROAD flow in `build/flow` at the slow and fast corners with a 5% derate, and prints the worst setup and hold slack and the routing violations (about 190 s with `NUM_CORES=1`); `make test` runs the same script as the `flow` bench of `signoff/frontend.toml` |
 | `make noise-spectrum` | runs the `model` bench at tt and copies its spectrum (the transistors' input-noise density beside the model's terms) to `build/model/noise_spectrum.csv` |
@@ -114,6 +121,17 @@ python3, python3-venv, ca-certificates) when they are missing, and then runs
 | gnd | supply | ground |
 | ib_cas | input | 100 µA bias, drawn from VCC |
 | ib_dac | input | 6.5 µA bias, drawn from VCC |
+| r0 .. r9 | input | DC code from the logic; a higher code sources more current into REP_IN and lowers OUTP − OUTN |
+| ib_dc | input | 8 µA bias, drawn from VCC |
+
+The receiver top has the same ports but outp and outn, and adds these.
+
+| Port | Direction | Use |
+| --- | --- | --- |
+| la_outp, la_outn | output | limiting amplifier output, into 100 fF per side and 5 kΩ between |
+| los | output | loss of signal on VDDD, high when no signal is detected |
+| vcc_la | supply | 2.375 V to 2.625 V |
+| ib_la, ib_los | input | 100 µA biases, drawn from VCC_LA |
 
 The logic `trim_sar` (`rtl/trim_sar.sv`) takes clk, rst_n (asynchronous
 assert, synchronised release) and cmp, and gives code[5:0] and done. Each
