@@ -79,9 +79,9 @@ tables: | $(VENV)/ready
 robustness: deps build
 	$(PYTHON) tb/robustness.py
 
-# receiver decks at the typical corner, outside CI (about 30 minutes on two cores)
+# receiver decks at the typical corner, outside CI (about 35 minutes on three cores)
 receiver: deps build
-	$(SIGNOFF) sim tb/receiver.toml receiver_dark receiver_light --corner tt -j 2 --out build/receiver
+	$(SIGNOFF) sim tb/receiver.toml receiver_dark receiver_light receiver_los --corner tt -j 3 --out build/receiver
 
 # logic through the stock OpenROAD flow, outside signoff, in build/flow
 flow:

@@ -1,0 +1,95 @@
+Receiver loss of signal: 0 to 100 uA, dark, then 0 to 5 uA
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/frontend.spice
+.include $ROOT/spice/receiver.spice
+.include $ROOT/tb/receiver_bench.inc
+.include $ROOT/tb/receiver_nodeset.inc
+.include $ROOT/tb/receiver_schedule.inc
+.include $ROOT/tb/prbs7.inc
+.include $ROOT/tb/cosim.sp
+.include $ROOT/tb/noise_sources.inc
+.include npn_nodes.inc
+
+* schedule: one calibration and the dark level; steady 50 uA, then 0 to 100 uA until LOS
+* deasserts; dark until LOS asserts; then 0 to 5 uA until LOS deasserts, its last period judged
+.param t_dark_from = {t_check_1 - 0.5u}
+.param t_dark_to = {t_check_1}
+.param t_light_1 = {t_check_1}
+.param t_prbs_1 = {t_light_1 + 5u}
+.param t_dark_2 = {t_prbs_1 + 4 * 2 * t_period}
+.param t_light_2 = {t_dark_2 + 3u}
+.param t_prbs_2 = {t_light_2 + 19 * 2 * t_period}
+.param t_stop = {t_prbs_2 + 2 * t_period + 10n}
+.csparam t_dark_from = {t_dark_from}
+.csparam t_dark_to = {t_dark_to}
+.csparam t_light_1 = {t_light_1}
+.csparam t_prbs_1 = {t_prbs_1}
+.csparam t_light_2 = {t_light_2}
+.csparam t_prbs_2 = {t_prbs_2}
+.csparam t_los_1 = {t_check_1}
+.csparam los_expected_1 = 1
+.csparam t_los_2 = {t_dark_2 - 1n}
+.csparam los_expected_2 = 0
+.csparam t_los_3 = {t_light_2 - 1n}
+.csparam los_expected_3 = 1
+.csparam t_los_4 = {t_stop - 5n}
+.csparam los_expected_4 = 0
+.csparam t_stop = {t_stop}
+
+* reset from the bench, released off the clock edges
+Vreset reset_source 0 pwl(0 0 {t_release_1} 0 {t_release_1 + 1n} {vddd})
+Rreset reset_source rst_n 50
+
+* photocurrent: steady 50 uA (the mean of 0 to 100 uA), four double periods of 0 to 100 uA,
+* dark, then twenty double periods of 0 to 5 uA
+.param mean_1 = {100u * 64 / 127}
+Isteady vcc pd_inner pwl(0 0 {t_light_1} 0 {t_light_1 + 100p} {mean_1}
++ {t_prbs_1} {mean_1} {t_prbs_1 + 100p} 0)
+Xstrong_0 vcc pd_inner prbs7_current amplitude=100u start={t_prbs_1 + 0 * 2 * t_period}
+Xstrong_1 vcc pd_inner prbs7_current amplitude=100u start={t_prbs_1 + 1 * 2 * t_period}
+Xstrong_2 vcc pd_inner prbs7_current amplitude=100u start={t_prbs_1 + 2 * 2 * t_period}
+Xstrong_3 vcc pd_inner prbs7_current amplitude=100u start={t_prbs_1 + 3 * 2 * t_period}
+Xweak_0 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 0 * 2 * t_period}
+Xweak_1 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 1 * 2 * t_period}
+Xweak_2 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 2 * 2 * t_period}
+Xweak_3 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 3 * 2 * t_period}
+Xweak_4 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 4 * 2 * t_period}
+Xweak_5 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 5 * 2 * t_period}
+Xweak_6 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 6 * 2 * t_period}
+Xweak_7 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 7 * 2 * t_period}
+Xweak_8 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 8 * 2 * t_period}
+Xweak_9 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 9 * 2 * t_period}
+Xweak_10 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 10 * 2 * t_period}
+Xweak_11 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 11 * 2 * t_period}
+Xweak_12 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 12 * 2 * t_period}
+Xweak_13 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 13 * 2 * t_period}
+Xweak_14 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 14 * 2 * t_period}
+Xweak_15 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 15 * 2 * t_period}
+Xweak_16 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 16 * 2 * t_period}
+Xweak_17 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 17 * 2 * t_period}
+Xweak_18 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 18 * 2 * t_period}
+Xweak_19 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 19 * 2 * t_period}
+
+Xnoise vcc pd_inner xrx.xfe.sense_p xrx.xfe.sense_n bench_noise
+
+Xrx in vcc la_outp la_outn los clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9
++ vcc vcc_la vddd 0 ib_cas ib_dac ib_dc ib_la ib_los receiver
+
+.control
+set num_threads=1
+set calibrations = ( 1 )
+set segments = ( 1 2 )
+set los_checks = ( 1 2 3 4 )
+
+save v(vcc) v(vddd) v(vcc_la) v(rst_n) v(done) v(xrx.outp) v(xrx.outn) v(la_outp) v(la_outn) v(los)
+save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9)
+save i(vvcc) i(vvddd) i(vvcc_la) $npn_nodes
+* A 0.5 ns maximum step, as in the calibration bench, where 1 ns stopped with 'timestep too
+* small' at an npn13G2; the pattern's edges add their own time points.
+tran 0.1n $&t_stop 0 0.5n
+let outp = v(xrx.outp)
+let outn = v(xrx.outn)
+.endc
+.include npn_probes.inc
+.include $ROOT/tb/measure/receiver.inc
+.end
