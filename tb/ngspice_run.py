@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 from npn_probes import read_subcircuits, resolve_nodesets
@@ -83,30 +84,54 @@ def compose(deck, params):
 
 
 def run_ngspice(folder, deck_name, log_name=None):
-    """Run ngspice in batch mode and return its exit code and output, written to log_name as it comes.
+    """Run ngspice in batch mode and return its exit code and output, stdout then stderr.
 
-    A co-simulation that loads no logic is stopped at its first such line, because the
-    transient would go on for minutes with the logic's outputs stuck.
+    stdout goes to log_name as it comes, and stderr to a file beside it, kept apart so
+    that a note on stderr never splits a printed line. A co-simulation that loads no
+    logic is stopped at the first such line, because the transient would go on for
+    minutes with the logic's outputs stuck.
     """
-    process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, text=True,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    log = open(Path(folder) / log_name, "w") if log_name else None
+    folder = Path(folder)
+    errors_path = folder / f"{Path(deck_name).stem}.stderr"
+    stopped = threading.Event()
+
+    def watch(process):
+        with open(errors_path) as reader:
+            text = ""
+            while process.poll() is None:
+                text += reader.read()
+                if NO_LOGIC.search(text):
+                    stopped.set()
+                    process.kill()
+                    return
+                stopped.wait(0.5)
+
     lines = []
-    try:
-        for line in process.stdout:
-            lines.append(line)
+    with open(errors_path, "w") as errors:
+        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, text=True,
+                                   stdout=subprocess.PIPE, stderr=errors)
+        watcher = threading.Thread(target=watch, args=(process,), daemon=True)
+        watcher.start()
+        log = open(folder / log_name, "w") if log_name else None
+        try:
+            for line in process.stdout:
+                lines.append(line)
+                if log:
+                    log.write(line)
+                    log.flush()
+                if NO_LOGIC.search(line):
+                    stopped.set()
+                    process.kill()
+                    break
+            returncode = process.wait()
+        finally:
             if log:
-                log.write(line)
-                log.flush()
-            if NO_LOGIC.search(line):
-                process.kill()
-                process.wait()
-                lines.append("Error: the co-simulation loaded no logic, so the run was stopped\n")
-                return 1, "".join(lines)
-        return process.wait(), "".join(lines)
-    finally:
-        if log:
-            log.close()
+                log.close()
+        watcher.join()
+    output = "".join(lines) + errors_path.read_text()
+    if stopped.is_set() or NO_LOGIC.search(output):
+        return 1, output + "Error: the co-simulation loaded no logic, so the run was stopped\n"
+    return returncode, output
 
 
 def simulate(folder, name, text, label):

@@ -214,7 +214,7 @@ def bench_environment(tmp_path, netlist):
 def front_end_cells():
     extracted = ROOT / "build" / "extracted" / "tia_core.spice"
     assert extracted.exists(), "no extraction of tia_core: run make extract"
-    blocks = ("postamp", "trim_dac", "cal_filter", "comparator")
+    blocks = ("postamp", "level_shifter", "trim_dac", "dc_dac", "cal_filter", "comparator")
     return extracted.read_text() + "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in blocks)
 
 
