@@ -12,14 +12,18 @@ Vvddd vddd 0 {vddd}
 Vcommon common vcc {out_cm_v - vdd}
 
 * bias drawn from VCC_LA
-Ibias_los vcc_la ib_los 20u
+Ibias_los vcc_la ib_los 100u
 
 * front-end output
 * OUTP - OUTN is the front end's transimpedance (zt_ohm, from the same run) times a PRBS-7
 * photocurrent of amplitude(t) uA peak-to-peak.
 Xpattern pattern 0 prbs7_unit edge=400p
-Bdrive_p source_p common v = 0.5e-6 * zt_ohm * v(amplitude) * v(pattern)
-Bdrive_n common source_n v = 0.5e-6 * zt_ohm * v(amplitude) * v(pattern)
+Bdrive_p drive_p common v = 0.5e-6 * zt_ohm * v(amplitude) * v(pattern)
+Bdrive_n common drive_n v = 0.5e-6 * zt_ohm * v(amplitude) * v(pattern)
+
+* differential drive for the input admittance
+Vac_p source_p drive_p dc 0 ac 0.5
+Vac_n source_n drive_n dc 0 ac 0.5 180
 
 * post-amplifier output impedance and wire
 Rsource_p source_p inp 150
@@ -40,7 +44,11 @@ Rla inp inn 6.67k
 .param noise_ohm = {1 / (1 / 300 + 1 / 6.67k)}
 Inoise inn inp dc 0 trrandom(2 1n 0 {0.75m / noise_ohm} 0)
 
-Xdut inp inn los vcc_la vddd 0 ib_los los_detector
+* input current sense
+Vsense_p inp dut_p dc 0
+Vsense_n inn dut_n dc 0
+
+Xdut dut_p dut_n los vcc_la vddd 0 ib_los los_detector
 
 * logic input on LOS
 Clogic los 0 5f
@@ -54,7 +62,16 @@ op
 let vce_input = v(xdut.s1_cp) - v(xdut.s1_ep)
 let vce_rectifier = v(xdut.r2_cp) - v(xdut.s2_tail)
 let rect_offset_mv = (v(xdut.rect_ref) - v(xdut.rect_main)) * 1e3
-print v(inp) v(inn) v(xdut.vcas) v(xdut.bias2) v(xdut.s1_outp) v(xdut.r2_op) v(xdut.rect_main) v(xdut.rect_ref) v(xdut.tdp) v(xdut.tdn) v(xdut.tap) v(xdut.tan) vce_input vce_rectifier rect_offset_mv v(xdut.cmp_out) v(los)
+print v(inp) v(inn) v(xdut.vcas2) v(xdut.bias2) v(xdut.s1_outp) v(xdut.g2_cp) v(xdut.g2_tail) v(xdut.r2_op) v(xdut.rect_main) v(xdut.rect_ref) v(xdut.tdp) v(xdut.tdn) v(xdut.tap) v(xdut.tan) vce_input vce_rectifier rect_offset_mv v(xdut.cmp_out) v(los)
+
+* input admittance a side at 100 MHz, differential drive
+echo "los_detector: input admittance"
+ac lin 1 100e6 100e6
+let admittance = i(vsense_p) / v(dut_p)
+let input_ff = imag(admittance) / (2 * pi * 100e6) * 1e15
+let input_kohm = 2 / real(admittance) / 1e3
+echo "input_ff = $&input_ff"
+echo "input_kohm = $&input_kohm"
 echo "los_detector: transient of $&t_stop s"
 save v(los) v(vddd) v(vcc_la) i(vvcc_la) v(xdut.average) v(xdut.rect_ref) $npn_nodes
 tran 100p $&t_stop 0 100p
