@@ -351,7 +351,7 @@ Block bench too slow
    los_detector --corner tt --samples 0 -j 2``), and fifteen runs at tt, slow
    and fast with five samples each took about 12 minutes on two cores, about
    95 s a run with the 0.9 dB schedule. Both are over the bench budget of
-   1 minute, which ``signoff/pending`` records.
+   1 minute, which ``signoff/pending`` records (see Bench time below).
 
 Hysteresis at its limit
    The first divider taps (v_a 7.6 mV, v_d 11.8 mV at the replica) gave
@@ -368,18 +368,80 @@ Hysteresis on the limits by rounding
    The steps are now 0.9 dB, whose multiples near the limits are 2.7, 3.6,
    5.4 and 6.3 dB.
 
+Front-end instance after the merge
+   After the DC loop was merged, ``frontend`` gained the ports r0 to r9 and
+   ``ib_dc``, and ``tb/blocks/los_frontend.sp`` still instantiated the old
+   port list, so every run failed at the front end's netlist with 'Too few
+   parameters for subcircuit type frontend'. The instance now carries the
+   DC code buffers of ``tb/fixed_code.inc`` and ``ib_dc``.
+
+Input stage saturated at fast
+   With the merged front end the dark output common mode is 2.14 to 2.16 V
+   at fast, against 2.0 V before. The input cascodes had their bases on
+   ``vcas`` 110 mV under VCC_LA, which left the input device 0.19 to 0.21 V
+   of Vce at the operating point, and ``signoff sim signoff/frontend.toml
+   los_detector --corner fast --samples 5 -j 2`` voided samples 1, 4 and 5
+   with 'timestep too small' at ``xqinp`` or ``xqcasp`` during the 100 µA
+   segment. The cascode bases now sit on VCC_LA, as in the limiting
+   amplifier, which gives 0.31 to 0.33 V of Vce at the same operating point
+   and no voided transient at fast.
+
 Level spread over mismatch (open)
-   Over five mismatch samples a corner (``signoff sim signoff/frontend.toml
-   los_detector --corner tt,slow,fast --samples 5 -j 2``) the assert level
-   spans 1.23 to 1.68 µA at tt, 1.11 to 1.68 µA at slow and from under
-   1 µA to 1.86 µA at fast, and the deassert level reaches past 2.82 µA at
-   fast. Every tt sample meets its rows. Slow sample 2 has 2.7 dB of
-   hysteresis, fast sample 2 never asserts and fast sample 4 never deasserts
-   within the sweep. The replica pair's offset (about 1 mV against the 9 mV
-   reference at 85 C) and the single followers of each rectifier are the
-   likely terms. More rectifier gain ahead of the followers, more followers
-   and more replica instances are the candidates, and ``signoff/pending``
-   holds the rows until one is in.
+   The replica pair's offset (about 1 mV against the 9 mV reference at
+   85 C) and the single followers of each rectifier were taken as the main
+   terms. Each attempt below was run with ``signoff sim
+   signoff/frontend.toml los_detector --corner tt,slow,fast --samples 5
+   -j 2`` unless another command is named.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Result
+      * - 0
+        - none, with the merged front end (fast only)
+        - fast samples 1, 4 and 5 voided (see above), sample 2 never
+          deasserts up to 2.818 µA, sample 3 reads 1.23 µA, 2.291 µA and
+          5.4 dB
+      * - 1
+        - input cascode bases on VCC_LA, load 0.95 kΩ (gain 3.2); an
+          AC-coupled second stage of gain 2.5 (300 µA, no cascode, bases on
+          ``vcas2``) ahead of the rectifier's own coupling; taps 310 Ω and
+          100 Ω; signal pair as four Nx = 4 instances a side; two instances
+          a follower in both rectifiers; ``ib_los`` 100 µA through a 5:1
+          mirror; holds of 120 ns (3.48 µs in all)
+        - tt: assert 1.109 to 1.365 µA, deassert 2.065 to 2.541 µA,
+          hysteresis 3.6 to 6.3 dB (samples 1 and 4 at 6.3), sample 5
+          voided by a failed operating point at ``xqinp``. slow: samples 1,
+          3 and 5 read 1.0 / 2.065 / 6.3, 1.23 / 1.862 / 3.6 and
+          1.109 / 2.065 / 5.4, sample 4 never asserts down to 1 µA, and
+          sample 2 was voided by the front end's own operating point.
+          fast: 1.365 to 1.514 µA, 2.291 to 2.818 µA, 3.6 to 6.3 dB, every
+          sample measured. time_us at most 0.38 µs
+
+   In attempt 1 the assert and deassert levels of one sample moved in
+   opposite directions (tt sample 1 reads 1.23 and 2.541 µA, sample 2
+   reads 1.365 and 2.065 µA), so the spread is now in the hysteresis itself
+   rather than in a common offset. A transition that lags into the next
+   step widens the reading on both sides, and the shorter 120 ns hold
+   (three time constants of the average, with a small overdrive near the
+   threshold) is the first suspect. The next run must go back to 150 ns
+   holds with the attempt 1 circuit to separate the two changes. The
+   operating point at the 100 µA start also failed in one tt sample, so
+   the transient should start from a small amplitude instead.
+
+Input admittance
+   The bench runs an .ac at 100 MHz with a differential drive of 0.5 V a
+   side and takes the current into each input. Attempt 1 gives input_ff of
+   7.4 to 8.0 fF a side and input_kohm of 2.9 to 4.1 MΩ between the inputs
+   over all fifteen runs, inside the 20 fF and 20 kΩ that the limiting
+   amplifier's bench allows the detector.
+
+Bench time
+   With the 3.48 µs schedule and 58 npn13G2, a run took 53 to 55 s at tt
+   and 66 to 73 s at slow (two runs at a time on two cores, from the run
+   folders' times in attempt 1), so slow is still over the 1 minute budget.
 
 Start-up
 --------
