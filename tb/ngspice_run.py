@@ -41,8 +41,9 @@ def stage_logic(folder, root=ROOT):
 
 
 def failed(returncode, output):
-    """Tell whether an ngspice run failed: a non-zero exit or any error line."""
-    return returncode != 0 or re.search(r"^\s*Error", output, re.M) is not None
+    """Tell whether an ngspice run failed: a non-zero exit, any error line or an aborted analysis."""
+    return (returncode != 0 or re.search(r"^\s*Error", output, re.M) is not None
+            or re.search(r"Timestep too small|simulation\(s\) aborted", output) is not None)
 
 
 def figures(output):

@@ -17,7 +17,7 @@ Receiver dark calibration, repeated reset and 0 to 20 uA
 .param t_dark_from = {t_check_2 - 0.5u}
 .param t_dark_to = {t_check_2}
 .param t_light_1 = {t_check_2}
-.param t_prbs_1 = {t_light_1 + 3u}
+.param t_prbs_1 = {t_light_1 + 6u}
 .param t_step = {t_prbs_1 + 2 * t_period + 20n}
 .param t_stop = {t_step + 150n}
 .csparam t_release_2 = {t_release_2}
@@ -62,6 +62,8 @@ save i(vvcc) i(vvddd) i(vvcc_la) $npn_nodes
 * A 0.5 ns maximum step, as in the calibration bench, where 1 ns stopped with 'timestep too
 * small' at an npn13G2; the pattern's edges add their own time points.
 tran 0.1n $&t_stop 0 0.5n
+write waves.raw v(xrx.outp) v(xrx.outn) v(la_outp) v(la_outn) v(los) v(done)
++ v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9)
 let outp = v(xrx.outp)
 let outn = v(xrx.outn)
 .endc

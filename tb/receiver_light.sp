@@ -14,9 +14,9 @@ Receiver from dark to 80 to 100 uA, then 0 to 100 uA
 .param t_dark_from = {t_check_1 - 0.5u}
 .param t_dark_to = {t_check_1}
 .param t_light_1 = {t_check_1}
-.param t_prbs_1 = {t_light_1 + 6u}
+.param t_prbs_1 = {t_light_1 + 8u}
 .param t_light_2 = {t_prbs_1 + 2 * t_period}
-.param t_prbs_2 = {t_light_2 + 5u}
+.param t_prbs_2 = {t_light_2 + 7u}
 .param t_stop = {t_prbs_2 + 2 * t_period + 10n}
 .csparam t_dark_from = {t_dark_from}
 .csparam t_dark_to = {t_dark_to}
@@ -60,6 +60,8 @@ save i(vvcc) i(vvddd) i(vvcc_la) $npn_nodes
 * A 0.5 ns maximum step, as in the calibration bench, where 1 ns stopped with 'timestep too
 * small' at an npn13G2; the pattern's edges add their own time points.
 tran 0.1n $&t_stop 0 0.5n
+write waves.raw v(xrx.outp) v(xrx.outn) v(la_outp) v(la_outn) v(los) v(done)
++ v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9)
 let outp = v(xrx.outp)
 let outn = v(xrx.outn)
 .endc

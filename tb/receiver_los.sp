@@ -15,10 +15,10 @@ Receiver loss of signal: 0 to 100 uA, dark, then 0 to 5 uA
 .param t_dark_from = {t_check_1 - 0.5u}
 .param t_dark_to = {t_check_1}
 .param t_light_1 = {t_check_1}
-.param t_prbs_1 = {t_light_1 + 5u}
+.param t_prbs_1 = {t_light_1 + 7u}
 .param t_dark_2 = {t_prbs_1 + 4 * 2 * t_period}
 .param t_light_2 = {t_dark_2 + 3u}
-.param t_prbs_2 = {t_light_2 + 19 * 2 * t_period}
+.param t_prbs_2 = {t_light_2 + 29 * 2 * t_period}
 .param t_stop = {t_prbs_2 + 2 * t_period + 10n}
 .csparam t_dark_from = {t_dark_from}
 .csparam t_dark_to = {t_dark_to}
@@ -41,7 +41,7 @@ Vreset reset_source 0 pwl(0 0 {t_release_1} 0 {t_release_1 + 1n} {vddd})
 Rreset reset_source rst_n 50
 
 * photocurrent: steady 50 uA (the mean of 0 to 100 uA), four double periods of 0 to 100 uA,
-* dark, then twenty double periods of 0 to 5 uA
+* dark, then thirty double periods of 0 to 5 uA
 .param mean_1 = {100u * 64 / 127}
 Isteady vcc pd_inner pwl(0 0 {t_light_1} 0 {t_light_1 + 100p} {mean_1}
 + {t_prbs_1} {mean_1} {t_prbs_1 + 100p} 0)
@@ -69,6 +69,16 @@ Xweak_16 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 16 * 2 * t_p
 Xweak_17 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 17 * 2 * t_period}
 Xweak_18 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 18 * 2 * t_period}
 Xweak_19 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 19 * 2 * t_period}
+Xweak_20 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 20 * 2 * t_period}
+Xweak_21 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 21 * 2 * t_period}
+Xweak_22 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 22 * 2 * t_period}
+Xweak_23 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 23 * 2 * t_period}
+Xweak_24 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 24 * 2 * t_period}
+Xweak_25 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 25 * 2 * t_period}
+Xweak_26 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 26 * 2 * t_period}
+Xweak_27 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 27 * 2 * t_period}
+Xweak_28 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 28 * 2 * t_period}
+Xweak_29 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 29 * 2 * t_period}
 
 Xnoise vcc pd_inner xrx.xfe.sense_p xrx.xfe.sense_n bench_noise
 
@@ -87,6 +97,8 @@ save i(vvcc) i(vvddd) i(vvcc_la) $npn_nodes
 * A 0.5 ns maximum step, as in the calibration bench, where 1 ns stopped with 'timestep too
 * small' at an npn13G2; the pattern's edges add their own time points.
 tran 0.1n $&t_stop 0 0.5n
+write waves.raw v(xrx.outp) v(xrx.outn) v(la_outp) v(la_outn) v(los) v(done)
++ v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9)
 let outp = v(xrx.outp)
 let outn = v(xrx.outn)
 .endc
