@@ -208,6 +208,8 @@ def test_frontend_clean(tmp_path):
     assert not run.failed, run.output
     assert run.figures["errors"] == 0
     assert run.figures["power_mw"] == pytest.approx(26.2, rel=1e-3)
+    assert run.figures["vcc_ma"] == pytest.approx(10, rel=1e-3)
+    assert run.figures["vddd_ua"] == pytest.approx(1000, rel=1e-3)
     assert run.figures["code_first"] == 37 and run.figures["code_second"] == 37
 
 

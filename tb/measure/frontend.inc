@@ -101,7 +101,7 @@ let vddd_current = -i(vvddd)
 meas tran vcc_a avg vcc_current from=$&t_power_from to=$&t_power_to > /dev/null
 meas tran vddd_a avg vddd_current from=$&t_power_from to=$&t_power_to > /dev/null
 let vcc_ma = vcc_a * 1e3
-let vddd_ma = vddd_a * 1e3
+let vddd_ua = vddd_a * 1e6
 
 echo "bit_errors = $&bit_errors"
 echo "eye_opening_mv = $&eye_mv"
@@ -110,5 +110,5 @@ echo "code_second = $&code_2"
 echo "errors = $&errors"
 echo "power_mw = $&power_mw"
 echo "vcc_ma = $&vcc_ma"
-echo "vddd_ma = $&vddd_ma"
+echo "vddd_ua = $&vddd_ua"
 .endc
