@@ -267,6 +267,71 @@ calibration, at tt, folded over two unit intervals. The whole-circuit bench
 counts a bit whose output at its centre has the wrong sign or is under 5 mV
 as an error.
 
+Receiver under light
+--------------------
+
+After DONE the logic reads the comparator on every clock edge. A decision of
+1 raises the DC code, which sources more current into the replica input and
+lowers OUTP − OUTN, so the loop settles where half the decisions read 1, the
+median of the output. Its slow gear sums the decisions and steps one code
+when the sum reaches ±64. Its fast gear takes over after 32 agreeing
+decisions in a row and doubles its step every four cycles up to 16 codes. The
+DC DAC steps 0.118 µA at the low end and reaches 120.6 µA at tt (120.2 µA at
+slow, 120.9 µA at fast), so 100 µA of steady light is cancelled at every
+corner. Code 0 puts no current into REP_IN, so the dark rows of the front end
+do not see the loop. The loop shares the comparator's offset with the trim,
+so the centring under light is judged against the trimmed dark level.
+
+RECEIVER_RESULTS
+
+Limiting amplifier
+------------------
+
+Four cascoded npn13G2 pairs of about 12.8 dB each, with emitter followers
+between them, take OUTP and OUTN directly. An integrating offset loop from
+the output back to the first stage's loads holds the output centred. The
+figures come from the block bench ``limiting_amp`` (``signoff sim
+signoff/frontend.toml limiting_amp --corner tt,slow,fast``), on schematics,
+loaded with 100 fF a side and 5 kΩ between.
+
+====================================  ========  =======  =======  =======
+Parameter                             Limit     tt       slow     fast
+====================================  ========  =======  =======  =======
+gain at 100 MHz, dB                   ≥ 40      50.7     53.5     44.7
+−3 dB bandwidth, MHz                  ≥ 1500    3328     3089     3565
+output swing, mV peak-to-peak         ≥ 400     638      667      597
+20 to 80% edge, ps                    ≤ 200     50.5     53.0     53.3
+offset loop corner, kHz               ≤ 500     186      203      122
+offset loop phase margin, degrees     ≥ 45      81.3     78.8     85.1
+output offset, 5 samples, mV          ≤ 20      4.91     ≤ 5.92   5.92
+input capacitance a side, fF          ≤ 100     27.3     29.2     25.4
+input resistance between, kΩ                    141      99       201
+power from VCC_LA, mW                 ≤ 20      12.6     11.7     13.5
+largest Vce, V                        ≤ 1.5     1.23     1.16     1.42
+====================================  ========  =======  =======  =======
+
+The output offset is the largest of five mismatch samples, each taken at the
+end of a transient started 4 mV off balance (at slow the run reports only that
+it is under the fast corner's 5.92 mV). In some slow samples the loop measure
+prints no phase margin, which the row, judged without mismatch, does not see. With VCC and VCC_LA at opposite
+ends of their range the largest Vce is 1.367 V (``signoff sim
+signoff/crossings.toml limiting_amp``). The amplifier's own input noise is
+not simulated. A hand estimate gives about 0.17 mV rms at its input, against
+the front end's 0.75 mV at OUTP − OUTN.
+
+Loss-of-signal detector
+-----------------------
+
+The detector carries its own input pair with a gain of about 4, an AC-coupled
+mean rectifier of 16 instances a side, an averaging capacitor and a
+comparator with hysteresis against a replica rectifier driven by a fixed
+amplitude. LOS is high when no signal is detected. Its levels are given in
+photocurrent peak-to-peak of a 1.25 Gb/s PRBS-7, converted by the front end's
+own transimpedance at the same corner. The block bench ``los_detector``
+resolves them in steps of 0.9 dB.
+
+LOS_RESULTS
+
 Start-up
 --------
 

@@ -2,10 +2,17 @@
 .subckt los_detector inp inn los vcc_la vddd gnd ib_los
 
 * bias mirror
-* 100 uA in, 20 uA for the comparator tail
-xmbias ib_los ib_los gnd gnd sg13_hv_nmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+* 20 uA from the bench for the comparator tail
+xmbias ib_los ib_los gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* rectifier cascode and second stage bias
+* cascode bias
+* 110 mV under VCC_LA, so the input device keeps about 0.4 V of Vce at the 2.0 V input
+* common mode and stays under 1.5 V at the 1.24 V bottom of the window at fast
+xrcas vcc_la vcas gnd rppd w=1u l=4.2u  ; 1.1 kOhm at 100 uA
+xrcasbot vcas gnd gnd rppd w=1u l=92u  ; 24 kOhm
+xccas vcas vcc_la cap_cmim w=25.8u l=25.8u
+
+* rectifier cascode bias
 * 0.45 V under VCC_LA, so a fully switched rectifier load leaves its cascode with no more than 0.2 V of Vbc
 xrcas2 vcc_la vcas2 gnd rppd w=1u l=17.4u  ; 4.5 kOhm at 100 uA
 xrcas2bot vcas2 gnd gnd rppd w=1u l=79u  ; 20.5 kOhm
@@ -15,15 +22,13 @@ xccas2 vcas2 vcc_la cap_cmim w=25.8u l=25.8u
 * Nx=1 at 200 uA for a small input capacitance
 xqinp s1_cp inp s1_ep gnd npn13G2 Nx=1
 xqinn s1_cn inn s1_en gnd npn13G2 Nx=1
-xrep s1_ep s1_tail gnd rppd w=2u l=1.2u  ; 170 Ohm beside 130 Ohm re for a gain of 3.2
+xrep s1_ep s1_tail gnd rppd w=2u l=1.2u  ; 170 Ohm beside 130 Ohm re for a gain of 4
 xren s1_en s1_tail gnd rppd w=2u l=1.2u
 xrtail1 s1_tail gnd gnd rppd w=2u l=21u  ; 2.75 kOhm, 400 uA from the 1.1 V tail
 
 * input cascodes
-* Bases on VCC_LA as in the limiting amplifier: the dark common mode reaches 2.15 V at fast,
-* where a base 110 mV lower left the input device 0.2 V of Vce and the transient stopped.
-xqcasp s1_outn vcc_la s1_cp gnd npn13G2 Nx=1
-xqcasn s1_outp vcc_la s1_cn gnd npn13G2 Nx=1
+xqcasp s1_outn vcas s1_cp gnd npn13G2 Nx=1
+xqcasn s1_outp vcas s1_cn gnd npn13G2 Nx=1
 
 * cascode bleeds
 * About 5 uA keeps each cascode conducting while its side of the pair is cut off, so that
@@ -32,33 +37,14 @@ xrbleed_s1p s1_cp gnd gnd rppd w=0.5u l=595u
 xrbleed_s1n s1_cn gnd gnd rppd w=0.5u l=595u
 
 * input loads
-xrlp s1_outp vcc_la gnd rppd w=2u l=7.2u  ; 0.95 kOhm, 0.4 V fully switched, so the cascode stays under 0.4 V of Vbc
-xrln s1_outn vcc_la gnd rppd w=2u l=7.2u
+xrlp s1_outp vcc_la gnd rppd w=2u l=9.2u  ; 1.2 kOhm, 0.49 V fully switched, so the cascode stays under 0.4 V of Vbc
+xrln s1_outn vcc_la gnd rppd w=2u l=9.2u
 
-* first coupling
+* coupling
 * 52 kOhm and 1 pF, 3 MHz, under the 9.8 MHz lowest line of the PRBS-7. The bottom plate
-* (MINUS) sits on the low-impedance stage output. AC coupling keeps the input pair's offset
-* out of the second stage, whose gain would sag with it.
-xcap g2_ip s1_outp cap_cmim w=25.8u l=25.8u
-xcan g2_in s1_outn cap_cmim w=25.8u l=25.8u
-xrap g2_ip vcas2 gnd rppd w=0.5u l=100u
-xran g2_in vcas2 gnd rppd w=0.5u l=100u
-
-* second stage
-* Doubles the gain ahead of the rectifier, so every offset behind it counts half against the
-* signal. No cascode: the bases sit 0.45 V under VCC_LA, which leaves the off device about
-* 1.25 V of Vce and the on device about 0.1 V of Vbc when fully switched.
-xqs2p g2_cn g2_ip g2_ep gnd npn13G2 Nx=1
-xqs2n g2_cp g2_in g2_en gnd npn13G2 Nx=1
-xrs2ep g2_ep g2_tail gnd rppd w=2u l=2.17u  ; 300 Ohm beside 170 Ohm re for a gain of 2.5
-xrs2en g2_en g2_tail gnd rppd w=2u l=2.17u
-xrtail_s2 g2_tail gnd gnd rppd w=2u l=29.1u  ; 3.8 kOhm, 300 uA from the 1.15 V tail
-xrs2lp g2_cp vcc_la gnd rppd w=2u l=8.93u  ; 1.18 kOhm, 0.35 V fully switched
-xrs2ln g2_cn vcc_la gnd rppd w=2u l=8.93u
-
-* second coupling, as the first
-xccp s2_bp g2_cp cap_cmim w=25.8u l=25.8u
-xccn s2_bn g2_cn cap_cmim w=25.8u l=25.8u
+* (MINUS) sits on the low-impedance stage output.
+xccp s2_bp s1_outp cap_cmim w=25.8u l=25.8u
+xccn s2_bn s1_outn cap_cmim w=25.8u l=25.8u
 xrbp s2_bp bias2 gnd rppd w=0.5u l=100u
 xrbn s2_bn bias2 gnd rppd w=0.5u l=100u
 
@@ -67,10 +53,10 @@ xrbn s2_bn bias2 gnd rppd w=0.5u l=100u
 * the assert side and v_d = 2 I (Ra + Rd) for the deassert side, a ratio of resistors and
 * VCC_LA. bias2 near 0.56 VCC_LA keeps the rectifier pairs at about 0.65 V of Vce.
 xrdtop vcc_la tdp gnd rppd w=0.5u l=106u
-xrdd1 tdp tap gnd rppd w=4u l=1.4u  ; 100 Ohm
-xrda1 tap bias2 gnd rppd w=4u l=4.62u  ; 310 Ohm
-xrda2 bias2 tan gnd rppd w=4u l=4.62u
-xrdd2 tan tdn gnd rppd w=4u l=1.4u
+xrdd1 tdp tap gnd rppd w=4u l=0.795u  ; 70 Ohm
+xrda1 tap bias2 gnd rppd w=4u l=3.11u  ; 220 Ohm
+xrda2 bias2 tan gnd rppd w=4u l=3.11u
+xrdd2 tan tdn gnd rppd w=4u l=0.795u
 xrdbot tdn gnd gnd rppd w=0.5u l=135u
 xcbias bias2 gnd cap_cmim w=25.8u l=25.8u
 
@@ -82,20 +68,44 @@ xmsap ref_p present_bar tap vcc_la sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p p
 xmsan ref_n present_bar tan vcc_la sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * rectifier pair
-* Four Nx=4 instances a side, the replica's area. An offset here cancels to first order on
-* the balanced pattern, so it needs no more instances.
-xqr2p_1 r2_cn s2_bp s2_tail gnd npn13G2 Nx=4
-xqr2p_2 r2_cn s2_bp s2_tail gnd npn13G2 Nx=4
-xqr2p_3 r2_cn s2_bp s2_tail gnd npn13G2 Nx=4
-xqr2p_4 r2_cn s2_bp s2_tail gnd npn13G2 Nx=4
-xqr2n_1 r2_cp s2_bn s2_tail gnd npn13G2 Nx=4
-xqr2n_2 r2_cp s2_bn s2_tail gnd npn13G2 Nx=4
-xqr2n_3 r2_cp s2_bn s2_tail gnd npn13G2 Nx=4
-xqr2n_4 r2_cp s2_bn s2_tail gnd npn13G2 Nx=4
+* 16 instances a side, since the kit draws mismatch once per instance: 0.9 mV pair offset,
+* well under the 11 mV amplitude here at the assert level
+xqr2p_1 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_2 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_3 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_4 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_5 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_6 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_7 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_8 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_9 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_10 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_11 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_12 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_13 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_14 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_15 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2p_16 r2_cn s2_bp s2_tail gnd npn13G2 Nx=1
+xqr2n_1 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_2 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_3 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_4 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_5 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_6 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_7 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_8 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_9 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_10 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_11 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_12 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_13 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_14 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_15 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
+xqr2n_16 r2_cp s2_bn s2_tail gnd npn13G2 Nx=1
 xrtail2 s2_tail gnd gnd rppd w=2u l=15.4u  ; 2 kOhm, 300 uA from the 0.6 V tail
 
 * rectifier cascodes and loads
-* The cascodes keep the pair's collectors off the load, for bandwidth.
+* The cascodes keep the 16 collectors off the load, for bandwidth.
 xqr2cp r2_op vcas2 r2_cp gnd npn13G2 Nx=1
 xqr2cn r2_on vcas2 r2_cn gnd npn13G2 Nx=1
 xrbleed_r2p r2_cp gnd gnd rppd w=0.5u l=483u
@@ -105,12 +115,9 @@ xrr2n r2_on vcc_la gnd rppd w=1u l=7.7u
 
 * rectifier followers
 * Joined emitters follow the higher collector, so the node carries the full-wave
-* rectified signal. 40 uA pulls the node down within a bit. Two instances a follower halve
-* the Vbe spread against the replica.
-xqfp_1 vcc_la r2_op rect_main gnd npn13G2 Nx=1
-xqfp_2 vcc_la r2_op rect_main gnd npn13G2 Nx=1
-xqfn_1 vcc_la r2_on rect_main gnd npn13G2 Nx=1
-xqfn_2 vcc_la r2_on rect_main gnd npn13G2 Nx=1
+* rectified signal. 40 uA pulls the node down within a bit.
+xqfp vcc_la r2_op rect_main gnd npn13G2 Nx=1
+xqfn vcc_la r2_on rect_main gnd npn13G2 Nx=1
 xrsink_main rect_main gnd gnd rppd w=0.5u l=69u  ; 36 kOhm, 40 uA
 
 * averaging
@@ -119,8 +126,7 @@ xrsink_main rect_main gnd gnd rppd w=0.5u l=69u  ; 36 kOhm, 40 uA
 xravg rect_main average gnd rppd w=0.5u l=38.6u
 xcavg average gnd cap_cmim w=36.5u l=36.5u
 
-* replica rectifier pair
-* The signal pair's area in 16 instances a side, since its offset adds to the reference
+* replica rectifier pair, the same as the signal one
 xqrrp_1 rr_cn ref_p rr_tail gnd npn13G2 Nx=1
 xqrrp_2 rr_cn ref_p rr_tail gnd npn13G2 Nx=1
 xqrrp_3 rr_cn ref_p rr_tail gnd npn13G2 Nx=1
@@ -162,10 +168,8 @@ xrbleed_rrp rr_cp gnd gnd rppd w=0.5u l=483u
 xrbleed_rrn rr_cn gnd gnd rppd w=0.5u l=483u
 xrrrp rr_op vcc_la gnd rppd w=1u l=7.7u
 xrrrn rr_on vcc_la gnd rppd w=1u l=7.7u
-xqfrp_1 vcc_la rr_op rect_ref gnd npn13G2 Nx=1
-xqfrp_2 vcc_la rr_op rect_ref gnd npn13G2 Nx=1
-xqfrn_1 vcc_la rr_on rect_ref gnd npn13G2 Nx=1
-xqfrn_2 vcc_la rr_on rect_ref gnd npn13G2 Nx=1
+xqfrp vcc_la rr_op rect_ref gnd npn13G2 Nx=1
+xqfrn vcc_la rr_on rect_ref gnd npn13G2 Nx=1
 xrsink_ref rect_ref gnd gnd rppd w=0.5u l=69u
 xcref rect_ref gnd cap_cmim w=10u l=10u
 
@@ -193,10 +197,6 @@ cwire_inp inp gnd 5f
 cwire_inn inn gnd 5f
 cwire_s1p s1_outp gnd 10f
 cwire_s1n s1_outn gnd 10f
-cwire_g2ip g2_ip gnd 10f
-cwire_g2in g2_in gnd 10f
-cwire_g2cp g2_cp gnd 10f
-cwire_g2cn g2_cn gnd 10f
 cwire_s2p s2_bp gnd 10f
 cwire_s2n s2_bn gnd 10f
 cwire_r2p r2_op gnd 10f

@@ -4,7 +4,7 @@
 * limiting amplifier and detector supply and biases, drawn from VCC_LA
 Vvcc_la vcc_la 0 {vcc_la}
 Ibias_la vcc_la ib_la 100u
-Ibias_los vcc_la ib_los 100u
+Ibias_los vcc_la ib_los 20u
 
 * next stage's input on each limiting amplifier output
 Cload_p la_outp 0 100f

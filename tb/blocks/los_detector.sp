@@ -12,7 +12,7 @@ Vvddd vddd 0 {vddd}
 Vcommon common vcc {out_cm_v - vdd}
 
 * bias drawn from VCC_LA
-Ibias_los vcc_la ib_los 100u
+Ibias_los vcc_la ib_los 20u
 
 * front-end output
 * OUTP - OUTN is the front end's transimpedance (zt_ohm, from the same run) times a PRBS-7
