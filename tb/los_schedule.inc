@@ -6,29 +6,29 @@
 .param t_dark = 0.4u
 .param t_light = 0.9u
 .param t_sweep = 1.2u
-.param t_hold = 0.12u
-.param t_stop = 3.48u
+.param t_hold = 0.15u
+.param t_stop = 4.05u
 Vamplitude amplitude 0 pwl(0 100 0.4u 100 0.401u 0 0.9u 0 0.901u 5
 + 1.2u 5 1.201u 2.291
-+ 1.32u 2.291 1.321u 2.065
-+ 1.44u 2.065 1.441u 1.862
-+ 1.56u 1.862 1.561u 1.679
-+ 1.68u 1.679 1.681u 1.514
-+ 1.8u 1.514 1.801u 1.365
-+ 1.92u 1.365 1.921u 1.23
-+ 2.04u 1.23 2.041u 1.109
-+ 2.16u 1.109 2.161u 1
-+ 2.28u 1 2.281u 1.109
-+ 2.4u 1.109 2.401u 1.23
-+ 2.52u 1.23 2.521u 1.365
-+ 2.64u 1.365 2.641u 1.514
-+ 2.76u 1.514 2.761u 1.679
-+ 2.88u 1.679 2.881u 1.862
-+ 3u 1.862 3.001u 2.065
-+ 3.12u 2.065 3.121u 2.291
-+ 3.24u 2.291 3.241u 2.541
-+ 3.36u 2.541 3.361u 2.818
-+ 3.48u 2.818)
++ 1.35u 2.291 1.351u 2.065
++ 1.5u 2.065 1.501u 1.862
++ 1.65u 1.862 1.651u 1.679
++ 1.8u 1.679 1.801u 1.514
++ 1.95u 1.514 1.951u 1.365
++ 2.1u 1.365 2.101u 1.23
++ 2.25u 1.23 2.251u 1.109
++ 2.4u 1.109 2.401u 1
++ 2.55u 1 2.551u 1.109
++ 2.7u 1.109 2.701u 1.23
++ 2.85u 1.23 2.851u 1.365
++ 3u 1.365 3.001u 1.514
++ 3.15u 1.514 3.151u 1.679
++ 3.3u 1.679 3.301u 1.862
++ 3.45u 1.862 3.451u 2.065
++ 3.6u 2.065 3.601u 2.291
++ 3.75u 2.291 3.751u 2.541
++ 3.9u 2.541 3.901u 2.818
++ 4.05u 2.818)
 .control
 compose step_ua values 2.291 2.065 1.862 1.679 1.514 1.365 1.23 1.109 1 1.109 1.23 1.365 1.514 1.679 1.862 2.065 2.291 2.541 2.818
 let down_steps = 9
