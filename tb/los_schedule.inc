@@ -1,14 +1,16 @@
 * LOS bench schedule
-* Photocurrent amplitude in uA peak-to-peak: 100 uA until t_dark, dark until t_light,
+* Photocurrent amplitude in uA peak-to-peak: 100 uA from 20 ns until t_dark, dark until t_light,
 * 5 uA until t_sweep, then steps of 0.9 dB, each held for t_hold, down from 2.291 uA
 * to 1 uA and back up to 2.818 uA. The step is 0.9 dB, so that no whole number of steps
 * lands on the 3 dB and 6 dB limits of the hysteresis.
+* Start from no light and ramp to 100 uA, because the operating point with the input pair
+* fully switched failed at one mismatch sample.
 .param t_dark = 0.4u
 .param t_light = 0.9u
 .param t_sweep = 1.2u
 .param t_hold = 0.15u
 .param t_stop = 4.05u
-Vamplitude amplitude 0 pwl(0 100 0.4u 100 0.401u 0 0.9u 0 0.901u 5
+Vamplitude amplitude 0 pwl(0 0 20n 100 0.4u 100 0.401u 0 0.9u 0 0.901u 5
 + 1.2u 5 1.201u 2.291
 + 1.35u 2.291 1.351u 2.065
 + 1.5u 2.065 1.501u 1.862
