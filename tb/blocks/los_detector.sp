@@ -53,6 +53,14 @@ Xdut dut_p dut_n los vcc_la vddd 0 ib_los los_detector
 * logic input on LOS
 Clogic los 0 5f
 
+* input stage starting point
+* Start the input stage near its bias point, because at one mismatch sample at tt the operating
+* point failed at xqinp in gmin stepping, source stepping and the transient operating point,
+* with the input at balance as with the pair fully switched.
+.nodeset v(xdut.s1_ep)={out_cm_v - 0.9} v(xdut.s1_en)={out_cm_v - 0.9}
++ v(xdut.s1_tail)={out_cm_v - 0.935} v(xdut.s1_cp)={vcc_la - 0.9} v(xdut.s1_cn)={vcc_la - 0.9}
++ v(xdut.s1_outp)={vcc_la - 0.2} v(xdut.s1_outn)={vcc_la - 0.2}
+
 .options method=gear
 
 .control
