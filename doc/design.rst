@@ -958,11 +958,14 @@ common mode. It then runs ``tb/blocks/los_detector.sp``, in which OUTP − OUTN
 is that transimpedance times a 1.25 Gb/s PRBS-7 photocurrent, fed through
 150 Ω a side with the limiting amplifier's share of the load (80 fF a side
 and 6.67 kΩ), plus a seeded trrandom of 0.75 mV rms. The schedule
-(``tb/los_schedule.inc``) runs 100 µA peak-to-peak for 400 ns, dark for
-500 ns, 5 µA for 300 ns, then steps of 0.9 dB held for 120 ns, from 2.29 µA
-down to 1 µA and back up to 2.82 µA (3.48 µs in all). Before the transient,
-an .ac at 100 MHz drives the inputs differentially through the same source
-and takes the current into each input.
+(``tb/los_schedule.inc``) starts from no light and ramps to 100 µA
+peak-to-peak in 20 ns, holds it until 400 ns, runs dark for 500 ns and 5 µA
+for 300 ns, then steps of 0.9 dB held for 150 ns, from 2.29 µA down to 1 µA
+and back up to 2.82 µA (4.05 µs in all). The operating point is therefore
+found with the inputs at balance, and a ``.nodeset`` places the input stage
+near its bias point. Before the transient, an .ac at 100 MHz drives the
+inputs differentially through the same source and takes the current into
+each input.
 
 ===============  ====================================================================
 Figure           Meaning

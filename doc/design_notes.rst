@@ -516,6 +516,20 @@ Level spread over mismatch (open)
           sample 2 was voided by the front end's own operating point.
           fast: 1.365 to 1.514 µA, 2.291 to 2.818 µA, 3.6 to 6.3 dB, every
           sample measured. time_us at most 0.38 µs
+      * - 2
+        - attempt 1 circuit unchanged; holds of 150 ns (4.05 µs in all);
+          transient started from no light with a 20 ns ramp to 100 µA;
+          ``.nodeset`` on the input stage in ``tb/blocks/los_detector.sp``
+        - tt: assert 1.109 to 1.365 µA, deassert 2.065 to 2.291 µA,
+          hysteresis 3.6 to 6.3 dB (sample 4 at 6.3), every sample
+          measured. slow: samples 1, 3 and 5 read 1.109 / 2.065 / 5.4,
+          1.23 / 1.862 / 3.6 and 1.109 / 1.862 / 4.5, sample 4 never
+          asserts down to 1 µA, and sample 2 was voided by the front end's
+          own operating point. fast: samples 2, 3 and 5 read 1.514 / 2.291
+          / 3.6, sample 4 reads 1.365 / 2.541 / 5.4, and sample 1 never
+          asserts down to 1 µA (it read 1.365 / 2.818 / 6.3 in attempt 1).
+          time_us at most 0.375 µs, power_mw 4.27 to 4.29 at tt, vce_max_v
+          at most 1.30 V
 
    In attempt 1 the assert and deassert levels of one sample moved in
    opposite directions (tt sample 1 reads 1.23 and 2.541 µA, sample 2
@@ -528,17 +542,66 @@ Level spread over mismatch (open)
    operating point at the 100 µA start also failed in one tt sample, so
    the transient should start from a small amplitude instead.
 
+   Attempt 2 made these changes one at a time with ``signoff sim
+   signoff/frontend.toml los_detector --corner tt,slow --samples 5 -j 2``
+   (the nodeset at tt only). The table gives assert µA / deassert µA /
+   hysteresis dB.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step
+        - tt
+        - slow
+      * - 150 ns holds
+        - sample 1 1.23 / 2.291 / 5.4, samples 2 and 3 1.365 / 2.065 /
+          3.6, sample 4 1.109 / 2.291 / 6.3, sample 5 failed operating
+          point at ``xqinp``
+        - sample 1 1.109 / 2.065 / 5.4, samples 3 and 5 1.23 / 1.862 /
+          3.6, sample 2 failed front-end operating point, sample 4 never
+          asserts
+      * - start from no light
+        - as above, and sample 5 still fails at ``xqinp`` with the input
+          at balance
+        - sample 5 1.109 / 1.862 / 4.5, the rest as above
+      * - input stage nodeset
+        - sample 5 1.23 / 2.065 / 4.5, the rest as above
+        - not run
+
+   The 150 ns hold brought tt sample 1 and slow sample 1 down from 6.3 to
+   5.4 dB, so the short hold of attempt 1 accounts for those two readings.
+   Tt sample 4 reads 6.3 dB and slow sample 4 never asserts at either
+   hold, so those two come from the circuit. The operating point of tt
+   sample 5 did not depend on the start amplitude, and the nodeset mended
+   it. With no signal at the operating point, ``rect_ref`` sits 57.5 to
+   63.8 mV above ``rect_main`` at tt and 42.4 to 46.9 mV at slow, where
+   slow sample 4 has the smallest gap, which fits a detector that sees
+   the 1 µA pattern as signal. The front end's own operating point at slow
+   sample 2 failed at ``xsignal_xq2`` of the core in gmin stepping, source
+   stepping and the transient operating point, and ``.options
+   method=gear`` in ``tb/blocks/los_frontend.sp`` did not mend it, so that
+   change was dropped. Fast was not run in these steps, so which of the
+   three changes turned fast sample 1 from 1.365 / 2.818 µA into a sample
+   that never asserts is not known. Its deassert level was already at the
+   top step in attempt 1. The next attempt must change the circuit,
+   starting with the offset between the rectifier and its replica.
+
 Input admittance
    The bench runs an .ac at 100 MHz with a differential drive of 0.5 V a
    side and takes the current into each input. Attempt 1 gives input_ff of
    7.4 to 8.0 fF a side and input_kohm of 2.9 to 4.1 MΩ between the inputs
-   over all fifteen runs, inside the 20 fF and 20 kΩ that the limiting
-   amplifier's bench allows the detector.
+   over all fifteen runs, with the input pair fully switched at the
+   operating point. Attempt 2 finds the operating point with the inputs at
+   balance and gives 9.4 to 10.8 fF and 440 to 636 kΩ. Both are inside the
+   20 fF and 20 kΩ that the limiting amplifier's bench allows the
+   detector.
 
 Bench time
-   With the 3.48 µs schedule and 58 npn13G2, a run took 53 to 55 s at tt
-   and 66 to 73 s at slow (two runs at a time on two cores, from the run
-   folders' times in attempt 1), so slow is still over the 1 minute budget.
+   With the 4.05 µs schedule and 58 npn13G2, a run takes 59 to 65 s at tt,
+   64 to 78 s at slow and 64 to 76 s at fast (two runs at a time on two
+   cores, from the run folders' times in attempt 2), so every corner is at
+   or over the 1 minute budget. Attempt 1's 3.48 µs schedule took 53 to
+   55 s at tt and 66 to 73 s at slow.
 
 Start-up
 --------
