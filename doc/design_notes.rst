@@ -570,7 +570,7 @@ Level spread over mismatch (open)
 
    The 150 ns hold brought tt sample 1 and slow sample 1 down from 6.3 to
    5.4 dB, so the short hold of attempt 1 accounts for those two readings.
-   Tt sample 4 reads 6.3 dB and slow sample 4 never asserts at either
+   At tt, sample 4 reads 6.3 dB, and slow sample 4 never asserts at either
    hold, so those two come from the circuit. The operating point of tt
    sample 5 did not depend on the start amplitude, and the nodeset mended
    it. With no signal at the operating point, ``rect_ref`` sits 57.5 to
