@@ -586,6 +586,17 @@ Level spread over mismatch (open)
    top step in attempt 1. The next attempt must change the circuit,
    starting with the offset between the rectifier and its replica.
 
+Circuit of attempts 1 and 2 breaks the receiver's operating point
+   With the circuit of attempts 1 and 2 in the receiver top, the
+   operating point of the receiver deck from dark failed in gmin and
+   source stepping at tt, while the same deck with the first circuit and
+   either limiting amplifier converged (each tried by an operating point of
+   the deck alone). The detector in ``spice/los_detector.spice`` is
+   therefore the first circuit again, with its 20 µA bias, until a circuit
+   change holds both the levels and the whole circuit's operating point.
+   Its figures with the bench of attempt 2 are those of the run named in
+   ``signoff/pending``.
+
 Input admittance
    The bench runs an .ac at 100 MHz with a differential drive of 0.5 V a
    side and takes the current into each input. Attempt 1 gives input_ff of
