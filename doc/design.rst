@@ -902,28 +902,23 @@ light carries no signal. It runs from VCC_LA and has its own input stage, so
 it never loads the limiting amplifier's inner nodes.
 
 The input stage is an npn13G2 pair with emitter degeneration, npn13G2
-cascodes with their bases on VCC_LA and 0.95 kΩ loads, for a gain of about
-3.2. Its output is AC-coupled at 3 MHz (52 kΩ of rppd and 1 pF of cap_cmim
-per side) into a second degenerated pair of gain 2.5 without cascodes, whose
-bases sit on ``vcas2`` (0.45 V under VCC_LA). A second coupling of the same
-values takes it into the rectifier pair, so no stage's offset reaches the
-next. The rectifier pair is four Nx = 4 instances a side, with cascodes on
-``vcas2``, 2 kΩ loads and two followers of two instances each, whose joined
-emitters carry the full-wave rectified signal. A 20 kΩ and 2 pF low-pass
-(40 ns) takes its mean.
+cascodes on ``vcas`` (110 mV under VCC_LA) and 1.2 kΩ loads, for a gain of
+about 4. Its output is AC-coupled at 3 MHz (52 kΩ of rppd and 1 pF of
+cap_cmim per side) into the rectifier pair, so the input pair's offset never
+reaches the rectifier. The rectifier pair is 16 Nx = 1 instances a side, with
+cascodes on ``vcas2`` (0.45 V under VCC_LA), 2 kΩ loads and two followers
+whose joined emitters carry the full-wave rectified signal. A 20 kΩ and 2 pF
+low-pass (40 ns) takes its mean.
 
 The reference is a replica of the rectifier stage and its followers whose
-pair has the same area in 16 Nx = 1 instances a side, because the kit draws
-mismatch once per instance and the replica's offset adds to the reference,
-while the signal pair's offset cancels to first order on the balanced
-pattern. Its inputs sit at a fixed differential voltage from a divider on VCC_LA. The
+inputs sit at a fixed differential voltage from a divider on VCC_LA. The
 replica's gain and its followers' levels follow the rectifier's over
 temperature and process, so the threshold is set by the divider's resistor
 ratio and VCC_LA. A comparator (an sg13_hv_nmos pair with a pmos mirror)
 compares the mean with the replica. Its decision picks the divider taps
 through four pmos switches: while LOS is asserted the replica sees the
-deassert amplitude (about 16.4 mV at tt), and while it is deasserted the assert
-amplitude (about 12.4 mV), which gives the hysteresis. An inverter on VDDD drives
+deassert amplitude (about 11.7 mV at tt), and while it is deasserted the assert
+amplitude (about 8.9 mV), which gives the hysteresis. An inverter on VDDD drives
 LOS, high when no signal is present.
 
 =======  =========  ================================================================
@@ -935,12 +930,12 @@ los      output     loss of signal on VDDD, high when no signal is present
 vcc_la   supply     2.375 V to 2.625 V, the limiting amplifier's supply
 vddd     supply     logic supply, 1.08 V to 1.32 V
 gnd      supply     ground and substrate
-ib_los   input      100 µA bias current from VCC_LA, mirrored 5:1 into the comparator tail
+ib_los   input      20 µA bias current for the comparator tail, drawn from VCC_LA by the bench
 =======  =========  ================================================================
 
-The gain stages are not replicated. Each gain is set mostly by the ratio of
-its load to its degeneration, with re about 35 to 45% of the emitter
-resistance, so it moves by a few percent over temperature. The stage tails, the follower sinks
+The input stage is not replicated. Its gain is set mostly by the ratio of its
+load to its degeneration, with re about 40% of the emitter resistance, so it
+moves by a few percent over temperature. The stage tails, the follower sinks
 and the cascode bleeds are rppd resistors. Each npn13G2 stays under 1.5 V of
 Vce. The input device's Vce is ``vcas`` minus the input level, so a cascode
 base that follows VCC_LA keeps it under 1.5 V at the bottom of the
