@@ -136,7 +136,8 @@ photodiode series resistance                             20 Ω
 ib_cas, drawn from VCC                                   100 µA
 ib_dac, drawn from VCC                                   6.5 µA
 ib_dc, drawn from VCC                                    8 µA
-ib_la and ib_los, each drawn from VCC_LA                 100 µA
+ib_la, drawn from VCC_LA                                 100 µA
+ib_los, drawn from VCC_LA                                20 µA
 clk frequency                                            20 MHz
 clk rise and fall time                                   1 ns
 load on each output                                      100 fF

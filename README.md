@@ -131,7 +131,8 @@ The receiver top has the same ports but outp and outn, and adds these.
 | la_outp, la_outn | output | limiting amplifier output, into 100 fF per side and 5 kΩ between |
 | los | output | loss of signal on VDDD, high when no signal is detected |
 | vcc_la | supply | 2.375 V to 2.625 V |
-| ib_la, ib_los | input | 100 µA biases, drawn from VCC_LA |
+| ib_la | input | 100 µA bias, drawn from VCC_LA |
+| ib_los | input | 20 µA bias, drawn from VCC_LA |
 
 The logic `trim_sar` (`rtl/trim_sar.sv`) takes clk, rst_n (asynchronous
 assert, synchronised release) and cmp, and gives code[5:0] and done. Each
