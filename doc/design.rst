@@ -635,24 +635,18 @@ output in the window, and the steps.
 Reset test
 ~~~~~~~~~~
 
-``tb/logic/trim_sar_reset_tb.sv`` holds rst_n low while clk passes through 0,
-1, x and z and cmp through x and z, then sets clk to 0 and cmp to a known
-level, starts a clean clock and releases rst_n between clock edges. This is
-done three times: from power-up with every input unknown, after a finished
-search, and in the middle of a search. After each release, code and done are
-sampled 1 ns after the release and at each of the next 100 falling clock
-edges, which lie half a period from the edges that move them and cover DONE
-at cycle 79. The figure ``unknown_outputs`` counts an output once for every
-sample at which it has any x or z bit, over 303 samples of the two outputs.
-The test stops with an error if it takes any other number of samples.
-
-``tb/logic/frontend_logic_reset_tb.sv`` does the same to ``frontend_logic``
-four times: from power-up, while tracking with cmp released at 1 (so that
-dc_code rises after DONE), in the middle of a search, and while tracking
-varying decisions. It samples 1 ns after each release and at the next 200
-falling edges, which run 121 cycles into the tracking, and it counts every
-output bit that is x or z: done, the six code bits and the ten dc_code bits,
-over 804 samples. The runner adds the two counts into ``unknown_outputs``.
+``tb/logic/frontend_logic_reset_tb.sv`` holds rst_n low while clk passes
+through 0, 1, x and z and cmp through x and z, then sets clk to 0 and cmp to a
+known level, starts a clean clock and releases rst_n between clock edges. This
+is done four times: from power-up with every input unknown, while tracking
+with cmp released at 1 (so that dc_code rises after DONE), in the middle of a
+search, and while tracking varying decisions. After each release the outputs
+are sampled 1 ns after the release and at the next 200 falling clock edges,
+which lie half a period from the edges that move them and run 121 cycles into
+the tracking. The figure ``unknown_outputs`` counts every output bit that is x
+or z (done, the six code bits and the ten dc_code bits) over 804 samples. The
+test stops with an error if it takes any other number of samples. It covers
+the search alone too, whose reset test it replaces.
 
 Running the benches
 ~~~~~~~~~~~~~~~~~~~

@@ -17,7 +17,6 @@ RTL = ["rtl/trim_sar.sv", "rtl/dc_track.sv", "rtl/frontend_logic.sv"]
 BENCHES = [
     ("trim_sar_tb", "tb/logic/trim_sar_tb.sv", "failures", ()),
     ("frontend_logic_tb", "tb/logic/frontend_logic_tb.sv", "failures", ("tracking_code_steps",)),
-    ("trim_sar_reset_tb", "tb/logic/trim_sar_reset_tb.sv", "unknown_outputs", ()),
     ("frontend_logic_reset_tb", "tb/logic/frontend_logic_reset_tb.sv", "unknown_outputs", ()),
 ]
 
