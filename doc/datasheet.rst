@@ -283,7 +283,32 @@ corner. Code 0 puts no current into REP_IN, so the dark rows of the front end
 do not see the loop. The loop shares the comparator's offset with the trim,
 so the centring under light is judged against the trimmed dark level.
 
-RECEIVER_RESULTS
+The receiver decks are run outside CI, at tt only, by ``make receiver``
+(``signoff sim tb/receiver.toml receiver_dark receiver_light receiver_los
+--corner tt``), because each takes 20 to 35 minutes of one core. In the run
+of this release the DC loop acquired and centred the output as follows, with
+the centring taken against the trimmed dark level (+1.36 mV at OUTP − OUTN).
+
+===============================  ===============  ===========  ===========  =========  ==========
+Light (average photocurrent)     Pattern          Acquisition  Centring     DC code    Bit errors
+===============================  ===============  ===========  ===========  =========  ==========
+10 µA, from dark                 0 to 20 µA       3.50 µs      3.31 mV      84 to 92   64 of 127
+90 µA, from dark                 80 to 100 µA     7.50 µs      4.40 mV      752 to 796 64 of 127
+50 µA, from 90 µA                0 to 100 µA      6.80 µs      18.85 mV     396 to 436 0 of 127
+===============================  ===============  ===========  ===========  =========  ==========
+
+In the same runs the limiting amplifier and detector took 16.21 mW from
+VCC_LA (limit 25 mW), the front end 33.58 mW, and the largest npn13G2 Vce
+was 1.400 V (at 90 µA). Every acquisition is within its 10 µs budget, but no
+centring is within 3 mV, and the bits are not yet judged correctly about zero at
+LA_OUTP − LA_OUTN. In the whole circuit the limiting amplifier's output rests
+at −323 mV (its negative limit) from the first operating point on, and it
+follows the data only while OUTP − OUTN exceeds about +20 mV, so the
+0 to 20 µA and 80 to 100 µA patterns read every 1 as a 0. Its block bench,
+driven from an ideal post-amplifier model and started balanced, does not show
+this. The eye at LA_OUTP − LA_OUTN about zero is therefore not given in this
+release, and the receiver rows stand in the open items.
+
 
 Limiting amplifier
 ------------------
@@ -331,7 +356,16 @@ photocurrent peak-to-peak of a 1.25 Gb/s PRBS-7, converted by the front end's
 own transimpedance at the same corner. The block bench ``los_detector``
 resolves them in steps of 0.9 dB.
 
-LOS_RESULTS
+The detector in this release is its first circuit. Over five mismatch
+samples a corner, the runs that measured assert at 1.109 to 1.862 µA,
+deassert at 1.679 to 2.818 µA, give 2.7 to 5.4 dB of hysteresis and switch
+within 0.25 to 0.35 µs. It took 3.55 mW from VCC_LA at tt in its first bench
+run. At fast
+every sample misses two LOS transitions within the 1 to 2.82 µA sweep, at tt
+one sample misses one, and slow sample 5 reads 2.7 dB of hysteresis against
+the 3 dB minimum (``signoff sim signoff/frontend.toml los_detector``). These
+rows are open.
+
 
 Start-up
 --------
@@ -367,6 +401,13 @@ Open items
 
 * Two resets of the same part end one code apart in about 5% of parts (see
   Offset calibration). No majority count that fits in 100 cycles closes it.
+* In the receiver the limiting amplifier's output rests at its negative limit
+  unless OUTP − OUTN exceeds about +20 mV, so the bits under light are not
+  yet judged correctly about zero, and no centring under light is within
+  3 mV (see Receiver under light).
+* The receiver decks run outside CI and at tt only.
+* The loss-of-signal levels miss over mismatch at fast, and in one sample at
+  tt and at slow.
 * The untrimmed offset is reported without a limit.
 
 Plots

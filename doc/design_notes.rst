@@ -329,6 +329,25 @@ Receiver operating point
    receiver decks now carry the limiting amplifier's node sets from its
    block bench.
 
+Limiting amplifier pinned in the receiver
+   In the receiver decks at tt (``make receiver``) the limiting amplifier's
+   output sat at −323 mV from the first operating point on, through the dark
+   (OUTP − OUTN at +1.36 mV) and every steady light, and it followed the data
+   only while OUTP − OUTN exceeded about +20 mV. The 0 to 20 µA and 80 to
+   100 µA patterns therefore read all 64 ones as zeros, while the 0 to
+   100 µA pattern passed. Its offset loop evidently rests at the end of its
+   range in the whole circuit, which the block bench (ideal post-amplifier
+   source, a balanced start) does not reach. Not mended in this release.
+
+DC loop centring against the trimmed dark level
+   The same runs acquired within 3.50 µs (10 µA), 7.50 µs (90 µA) and
+   6.80 µs (from 90 to 50 µA), each within 10 µs, but centred 3.31, 4.40 and
+   18.85 mV from the trimmed dark level. The dark level is read 21 cycles
+   after DONE, before the fast gear can act, so it is the trimmed residual
+   (+1.36 mV), while under light the loop settles where half the filtered
+   decisions read 1. With 0 to 100 µA the median of the filtered, sampled
+   pattern lies 18.85 mV from its mean. Not mended in this release.
+
 Receiver decks over their time budget
    The receiver deck from dark (two calibrations, 13.9 µs) had not finished
    after 20 minutes of one core at tt. A 1 µs piece of it took 91 s at tt
