@@ -8,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # kit and the project's Python environment for every recipe and bench command
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all deps tools build gds plot extract run logic test unit signoff tables robustness receiver flow dac-linearity trim-inputs trim-record noise-spectrum plots characteristics clean
