@@ -295,7 +295,14 @@ Light (average photocurrent)     Pattern          Acquisition  Centring     DC c
 10 µA, from dark                 0 to 20 µA       3.50 µs      3.31 mV      84 to 92   64 of 127
 90 µA, from dark                 80 to 100 µA     7.50 µs      4.40 mV      752 to 796 64 of 127
 50 µA, from 90 µA                0 to 100 µA      6.80 µs      18.85 mV     396 to 436 0 of 127
+50 µA, from dark                 0 to 100 µA      6.50 µs      21.18 mV                0 of 127
+2.5 µA, from dark                0 to 5 µA        5.40 µs      1.40 mV                 64 of 127
 ===============================  ===============  ===========  ===========  =========  ==========
+
+The last two lines come from the deck of the loss of signal. LOS was asserted
+in the dark after calibration and deasserted at the end of both patterns, but
+it had not asserted 3 µs after the 0 to 100 µA light went dark, while the DC
+loop was still stepping its code back down.
 
 In the same runs the limiting amplifier and detector took 16.21 mW from
 VCC_LA (limit 25 mW), the front end 33.58 mW, and the largest npn13G2 Vce
