@@ -379,9 +379,12 @@ Start-up
 
 The TIA biases itself through its feedback loop. With VCC, VDDD and the bias
 currents ramped from zero in 1 µs, the core and post-amplifier levels settle
-within 5 mV of their operating point at most 0.1 ns after the ramp ends, at
-every corner at 0 and 85 C, with the kit's self-heating model on (row
-startup of the CI run named under the characteristics table). Hold RST_N low
+within 5 mV of their operating point at most 0.1 ns after the ramp ends at
+every corner and temperature but slow and 0 C, with the kit's self-heating
+model on (row startup of the clean-clone CI run of commit c6b637b). At slow
+and 0 C the deck's own operating point, which gives the levels to settle to,
+fell to the all-off solution once the DC DAC was added, so that run reads
+its full length (2000 ns). This is an open item. Hold RST_N low
 for 1 µs after both supplies are in range, as given
 under Operating conditions.
 
@@ -413,6 +416,7 @@ Open items
   yet judged correctly about zero, and no centring under light is within
   3 mV (see Receiver under light).
 * The receiver decks run outside CI and at tt only.
+* The start-up row is not shown at slow and 0 C (see Start-up).
 * The loss-of-signal levels miss over mismatch at fast, and in one sample at
   tt and at slow.
 * The untrimmed offset is reported without a limit.
