@@ -34,7 +34,7 @@ at the corners tt (2.5 V, 27 C), slow (ss, 2.375 V, 0 C) and fast (ff, 2.625 V,
 85 C). Every analog figure simulates the extracted TIA core and the other
 blocks as schematics. That run ended in SIGNOFF FAIL on the whole circuit, for
 three causes mended or listed since: five slow calibrations passed the bench's
-9-minute time-out on the loaded machine (the time-out is now 20 minutes), the
+9-minute time-out on the loaded machine (the time-out is now 40 minutes, because a slow calibration now takes more than 12 minutes of one core), the
 start-up row read 2000 ns at slow and 0 C (listed in `signoff/pending`), and
 the four loss-of-signal rows miss over mismatch (listed). The crossings and
 the drawn core ended in SIGNOFF PASS, and all seven planted faults were
