@@ -340,10 +340,11 @@ cases came out of both.
        (``rtl/dc_track.sv``) cancel the average photocurrent at the
        replica, and the receiver decks judge bits about zero at the limiting
        amplifier's output.
-     - The receiver decks ``tb/receiver_dark.sp`` and
-       ``tb/receiver_light.sp``, run outside CI (``make receiver``), and the
-       rows ``dc_dac_range``, ``dc_dac_step``, ``dc_dac_monotonic`` and
-       ``dc_dac_capacitance`` in CI.
+     - The receiver decks ``tb/receiver_dark.sp``,
+       ``tb/receiver_light.sp`` and ``tb/receiver_los.sp``, run outside CI
+       (``make receiver``, at tt; their rows miss and stand in
+       ``signoff/pending``), and the rows ``dc_dac_range``, ``dc_dac_step``,
+       ``dc_dac_monotonic`` and ``dc_dac_capacitance`` in CI.
    * - R22
      - The post-amplifier bench biased its cascodes from an ideal
        2 Vbe + 0.15 V, 0.1 V above the real string at fast and 85 C, so its
