@@ -362,7 +362,9 @@ cases came out of both.
        "schematic, with the extracted core", and the stretch rows
        ``power_every_corner``, ``vcc_current`` and ``vddd_current`` give
        power and currents at every corner.
-     - The characteristics table of the datasheet.
+     - ``doc/characteristics.py`` (``make characteristics``). The committed
+       table is still that of the CI run of commit 8f0373e, because no later
+       CI run has measured every row, and it is listed in ``signoff/pending``.
    * - R24
      - A DC loop that acquires once and then tracks slowly took 32 to 64 µs
        from 20 to 100 µA of light, against 10 µs.
