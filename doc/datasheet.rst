@@ -91,6 +91,8 @@ la_outp, la_outn output    limiting amplifier output, LA_OUTP − LA_OUTN
                            positive for light
 los              output    loss of signal on VDDD, high when no signal is
                            detected
+la_hold          input     on VDDD, from the logic: high freezes the limiting
+                           amplifier's offset loop
 vcc_la           supply    limiting amplifier and detector supply
 ib_la            input     limiting amplifier bias current, drawn from VCC_LA
 ib_los           input     detector bias current, drawn from VCC_LA
@@ -118,6 +120,9 @@ code[5:0]  output    trim code, to d5 to d0 through non-inverting kit buffers
 done       output    asserted when the search ends, held until the next reset
 dc_code    output    DC code dc_code[9:0], to r9 to r0 through non-inverting
                      kit buffers, 0 in reset and during the search
+la_hold    output    to LA_HOLD through a kit buffer: high in reset, during
+                     the search and while the fast gear steps dc_code by
+                     more than one code
 ========== ========= ==========================================================
 
 Operating conditions

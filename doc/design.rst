@@ -480,6 +480,9 @@ cmp            input      comparator decision, 1 when OUTP is above OUTN
 code[5:0]      output     trim code d5 .. d0 to the trim DAC, 32 in reset
 done           output     high from the end of the search until the next reset
 dc_code[9:0]   output     code r9 .. r0 to the DC DAC, 0 in reset and in the search
+la_hold        output     holds the limiting amplifier's offset loop: high in reset,
+                          in the search, and while the fast gear steps dc_code by
+                          more than one code
 =============  =========  ======================================================
 
 The loop has two gears. The slow gear adds +1 or −1 for each decision to an
@@ -731,6 +734,7 @@ rst_n         1 ns input transition, at most 10 ns to every register, no removal
 code[5:0]     10 fF load, output delay 0 to 25 ns
 done          10 fF load, output delay 0 to 25 ns
 dc_code[9:0]  10 fF load, output delay 0 to 25 ns
+la_hold       10 fF load, output delay 0 to 25 ns
 all paths     timing derate 0.95 early and 1.05 late, on cells and nets
 ============  ===================================================================
 

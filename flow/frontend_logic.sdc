@@ -28,11 +28,12 @@ set_input_transition 1.0 [get_ports rst_n]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# code lines, dc_code lines and done
+# code lines, dc_code lines, done and la_hold
 # Each code line drives a kit sg13g2_buf_1 ahead of the trim DAC, which has five
 # cycles to settle before a decision is used. Each dc_code line drives a level
 # shifter of the DC DAC, whose current the comparator reads a whole period later.
-# Half a period is ample for both.
-set_load 0.01 [get_ports {code[*] dc_code[*] done}]
-set_output_delay -clock clk -max 25.0 [get_ports {code[*] dc_code[*] done}]
-set_output_delay -clock clk -min 0.0 [get_ports {code[*] dc_code[*] done}]
+# la_hold drives the limiting amplifier's level shifter and switches, which act on
+# a loop of microseconds. Half a period is ample for all of them.
+set_load 0.01 [get_ports {code[*] dc_code[*] done la_hold}]
+set_output_delay -clock clk -max 25.0 [get_ports {code[*] dc_code[*] done la_hold}]
+set_output_delay -clock clk -min 0.0 [get_ports {code[*] dc_code[*] done la_hold}]

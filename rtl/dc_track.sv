@@ -12,7 +12,8 @@ module dc_track #(
     input  logic       rst_n,
     input  logic       enable,
     input  logic       cmp,
-    output logic [9:0] dc_code
+    output logic [9:0] dc_code,
+    output logic       acquiring
 );
 
     localparam int RUN_LIMIT = FAST_ENTRY + FAST_DWELL * FAST_DOUBLINGS;
@@ -76,6 +77,7 @@ module dc_track #(
             last_up  <= 1'b0;
             stepped  <= 1'b0;
             dc_code  <= '0;
+            acquiring <= 1'b0;
         end else if (!enable) begin
             run      <= '0;
             previous <= 1'b0;
@@ -84,9 +86,13 @@ module dc_track #(
             last_up  <= 1'b0;
             stepped  <= 1'b0;
             dc_code  <= '0;
+            acquiring <= 1'b0;
         end else begin
             run      <= run_next;
             previous <= cmp;
+            // Acquiring while the fast gear moves the code by more than one; its single steps near
+            // the centre and a rest at the floor or the ceiling are not.
+            acquiring <= fast && fast_step > 5'd1 && next_code != dc_code;
 
             if (fast) begin
                 dc_code <= next_code;

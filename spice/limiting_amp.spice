@@ -127,14 +127,24 @@ cwire_outn outn gnd 20f
 * A Miller integrator with a gain near 13 ahead of the transconductor raises the offset loop's
 * DC gain by that much, while the corner is still set by the input resistors, the Miller caps and
 * the transconductor alone.
-.subckt limiting_amp_integrator outp outn fbp fbn vcc_la gnd ib_la
+.subckt limiting_amp_integrator outp outn fbp fbn hold_p hold_n vcc_la gnd ib_la
 
 * input resistors
 * A short 20 kOhm first segment keeps the 0.26 pF of the long resistor's body off the output.
 xrpa outp xpa gnd rppd w=0.5u l=38.6u
-xrpb xpa xp gnd rppd w=0.5u l=2686u  ; 1.38 MOhm
+xrpb xpa xpr gnd rppd w=0.5u l=2686u  ; 1.38 MOhm
 xrna outn xna gnd rppd w=0.5u l=38.6u
-xrnb xna xn gnd rppd w=0.5u l=2686u
+xrnb xna xnr gnd rppd w=0.5u l=2686u
+
+* hold
+* While HOLD is up, hold_p is at VCC_LA and hold_n at ground: the series switches open the input
+* resistors and the shunt ties the pair's gates together, so the pair sees no difference and
+* the Miller caps keep the correction; it drifts only through the 60 kOhm loads (1.8 ms).
+* A shunt alone would leave its own drop from the resistors' current at the gates, which the
+* pair integrates at almost half the running rate. The gates sit near 2.3 V, so pmos switch them.
+xmsp xpr hold_p xp vcc_la sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; kOhms against 1.38 MOhm
+xmsn xnr hold_p xn vcc_la sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhold xp hold_n xn vcc_la sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * integrator pair
 * The gates take no current, so the megohm resistors add no offset. Its own offset reaches the
@@ -152,7 +162,9 @@ xqsink sink ib_la sink_e gnd npn13G2 Nx=1  ; 20 uA
 xrsink sink_e gnd gnd rppd w=1u l=27u  ; 7.1 kOhm, 0.14 V for a fifth of the diode current
 .ends limiting_amp_integrator
 
-.subckt limiting_amp inp inn outp outn vcc_la gnd ib_la
+.subckt limiting_amp inp inn outp outn hold vcc_la vddd gnd ib_la
 xgain inp inn outp outn fbp fbn vcc_la gnd ib_la limiting_amp_gain
-xintegrator outp outn fbp fbn vcc_la gnd ib_la limiting_amp_integrator
+xintegrator outp outn fbp fbn hold_p hold_n vcc_la gnd ib_la limiting_amp_integrator
+* HOLD from the logic on VDDD: hold_p rises to VCC_LA and hold_n falls to ground while it is high
+xshift hold hold_p hold_n vcc_la vddd gnd level_shifter
 .ends limiting_amp

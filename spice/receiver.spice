@@ -1,13 +1,15 @@
 * Receiver top level
 .subckt receiver in vpd la_outp la_outn los clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9
-+ vcc vcc_la vddd gnd ib_cas ib_dac ib_dc ib_la ib_los
++ la_hold vcc vcc_la vddd gnd ib_cas ib_dac ib_dc ib_la ib_los
 
 * front end with its trim and DC loop
 Xfe in vpd outp outn clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 vcc vddd gnd
 + ib_cas ib_dac ib_dc frontend
 
 * limiting amplifier and loss-of-signal detector on their own supply
-Xla outp outn la_outp la_outn vcc_la gnd ib_la limiting_amp
+* LA_HOLD from the logic freezes the limiting amplifier's offset loop during the search and
+* while the DC loop's fast gear moves the output
+Xla outp outn la_outp la_outn la_hold vcc_la vddd gnd ib_la limiting_amp
 Xlos outp outn los vcc_la vddd gnd ib_los los_detector
 
 * wire estimates, post-amplifier to the limiting amplifier and the detector, about 100 um each

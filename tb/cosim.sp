@@ -1,5 +1,6 @@
 * Front-end logic co-simulation
-* The search and the DC tracking run in Icarus through d_cosim, between CMP and D[5:0], R[9:0].
+* The search and the DC tracking run in Icarus through d_cosim, between CMP and D[5:0], R[9:0]
+* and LA_HOLD.
 
 * Threshold every adc bridge at vddd/2, because the defaults leave an unknown band that
 * the Verilog takes as a second clock edge.
@@ -12,11 +13,13 @@
 Abridge_in [clk rst_n cmp] [clk_logic rst_n_logic cmp_logic] logic_in
 Asearch [clk_logic rst_n_logic cmp_logic]
 + [done_logic code5 code4 code3 code2 code1 code0
-+ dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] frontend_search
-Abridge_out [done_logic code5 code4 code3 code2 code1 code0 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
-+ [done c5 c4 c3 c2 c1 c0 e9 e8 e7 e6 e5 e4 e3 e2 e1 e0] logic_out
++ dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 hold_logic] frontend_search
+Abridge_out [done_logic code5 code4 code3 code2 code1 code0 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
++ hold_logic]
++ [done c5 c4 c3 c2 c1 c0 e9 e8 e7 e6 e5 e4 e3 e2 e1 e0 hold_line] logic_out
 
-* kit buffers on VDDD drive the code lines, so d_k equals code[k] and r_k equals dc_code[k]
+* kit buffers on VDDD drive the code lines, so d_k equals code[k] and r_k equals dc_code[k];
+* la_hold drives the limiting amplifier's offset loop where a deck has one
 Xbuffer_d0 d0 c0 vddd 0 sg13g2_buf_1
 Xbuffer_d1 d1 c1 vddd 0 sg13g2_buf_1
 Xbuffer_d2 d2 c2 vddd 0 sg13g2_buf_1
@@ -33,3 +36,4 @@ Xbuffer_r6 r6 e6 vddd 0 sg13g2_buf_1
 Xbuffer_r7 r7 e7 vddd 0 sg13g2_buf_1
 Xbuffer_r8 r8 e8 vddd 0 sg13g2_buf_1
 Xbuffer_r9 r9 e9 vddd 0 sg13g2_buf_1
+Xbuffer_hold la_hold hold_line vddd 0 sg13g2_buf_1

@@ -83,7 +83,7 @@ Xweak_29 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 29 * 2 * t_p
 Xnoise vcc pd_inner xrx.xfe.sense_p xrx.xfe.sense_n bench_noise
 
 Xrx in vcc la_outp la_outn los clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9
-+ vcc vcc_la vddd 0 ib_cas ib_dac ib_dc ib_la ib_los receiver
++ la_hold vcc vcc_la vddd 0 ib_cas ib_dac ib_dc ib_la ib_los receiver
 
 .control
 set num_threads=1
@@ -91,13 +91,13 @@ set calibrations = ( 1 )
 set segments = ( 1 2 )
 set los_checks = ( 1 2 3 4 )
 
-save v(vcc) v(vddd) v(vcc_la) v(rst_n) v(done) v(xrx.outp) v(xrx.outn) v(la_outp) v(la_outn) v(los)
+save v(vcc) v(vddd) v(vcc_la) v(rst_n) v(done) v(la_hold) v(xrx.xla.fbp) v(xrx.xla.fbn) v(xrx.outp) v(xrx.outn) v(la_outp) v(la_outn) v(los)
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9)
 save i(vvcc) i(vvddd) i(vvcc_la) $npn_nodes
 * A 0.5 ns maximum step, as in the calibration bench, where 1 ns stopped with 'timestep too
 * small' at an npn13G2; the pattern's edges add their own time points.
 tran 0.1n $&t_stop 0 0.5n
-write waves.raw v(xrx.outp) v(xrx.outn) v(la_outp) v(la_outn) v(los) v(done)
+write waves.raw v(xrx.outp) v(xrx.outn) v(la_outp) v(la_outn) v(los) v(done) v(la_hold) v(xrx.xla.fbp) v(xrx.xla.fbn)
 + v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9)
 let outp = v(xrx.outp)
 let outn = v(xrx.outn)

@@ -143,7 +143,16 @@ def test_limiting_amp_figures(tmp_path):
     assert run.figures["fall_ps"] == pytest.approx(90.0, abs=1.0)
     assert run.figures["edge_ps"] == pytest.approx(90.0, abs=1.0)
     assert run.figures["offset_mv"] == pytest.approx(7.0, abs=0.01)
+    assert run.figures["hold_drift_mv_us"] == pytest.approx(0.04, rel=1e-3)
+    assert run.figures["hold_ratio"] == pytest.approx(0.005, rel=1e-3)
     assert run.figures["power_mw"] == pytest.approx(6.25, rel=1e-6)
+
+
+def test_limiting_amp_hold_drift_either_way(tmp_path):
+    run = run_deck("limiting_amp_synthetic.sp", tmp_path, {"free_rate": -8e3, "hold_rate": 400})
+    assert not run.failed, run.output
+    assert run.figures["hold_drift_mv_us"] == pytest.approx(0.4, rel=1e-3)
+    assert run.figures["hold_ratio"] == pytest.approx(0.05, rel=1e-3)
 
 
 @pytest.mark.parametrize("rise, fall", [(150e-12, 100e-12), (100e-12, 150e-12)])

@@ -11,6 +11,7 @@ Limiting amplifier block bench
 * supplies and bias
 vcc_la vcc_la 0 {vcc_la}
 vcc vcc 0 {vdd}
+vvddd vddd 0 {vddd}
 iib vcc_la ib_la 100u
 
 * source, positive side
@@ -60,7 +61,10 @@ csource_n pin_n 0 20f
 vmeas_n pin_n inn 0
 
 * amplifier and its load
-xdut inp inn outp outn vcc_la 0 ib_la limiting_amp
+* HOLD low: the offset loop runs; the hold transient raises it
+.param hold_on = 0
+vhold hold 0 {hold_on * vddd}
+xdut inp inn outp outn hold vcc_la vddd 0 ib_la limiting_amp
 cload_p outp 0 100f
 cload_n outn 0 100f
 rload outp outn 5k
@@ -76,7 +80,7 @@ cloop_inp loop_inp 0 20f
 cloop_inn loop_inn 0 20f
 xloop_gain loop_inp loop_inn loop_outp loop_outn loop_fbp loop_fbn loop_vcc_la 0 loop_ib_la
 + limiting_amp_gain
-xloop_integrator loop_outp loop_outn loop_filter_p loop_filter_n loop_vcc_la 0 loop_ib_la
+xloop_integrator loop_outp loop_outn loop_filter_p loop_filter_n 0 loop_vcc_la loop_vcc_la 0 loop_ib_la
 + limiting_amp_integrator
 vprobe_p loop_fbp loop_filter_p dc 0 ac {va}
 vprobe_n loop_fbn loop_filter_n dc 0 ac {va} 180
@@ -96,7 +100,7 @@ rloop loop_outp loop_outn 5k
 + v(xdut.xgain.tc)={vcc_la-1.58} v(xdut.xgain.c1p)={vcc_la-0.83} v(xdut.xgain.c1n)={vcc_la-0.83}
 + v(xdut.xgain.c2p)={vcc_la-1.12} v(xdut.xgain.c2n)={vcc_la-1.12} v(xdut.xgain.c3p)={vcc_la-1.12} v(xdut.xgain.c3n)={vcc_la-1.12}
 + v(xdut.xgain.c4p)={vcc_la-1.11} v(xdut.xgain.c4n)={vcc_la-1.11}
-+ v(xdut.xintegrator.xp)={vcc_la-0.18} v(xdut.xintegrator.xn)={vcc_la-0.18} v(xdut.xintegrator.xpa)={vcc_la-0.18} v(xdut.xintegrator.xna)={vcc_la-0.18}
++ v(xdut.xintegrator.xp)={vcc_la-0.18} v(xdut.xintegrator.xn)={vcc_la-0.18} v(xdut.xintegrator.xpa)={vcc_la-0.18} v(xdut.xintegrator.xna)={vcc_la-0.18} v(xdut.xintegrator.xpr)={vcc_la-0.18} v(xdut.xintegrator.xnr)={vcc_la-0.18}
 + v(xdut.xintegrator.is)={vcc_la-1.13} v(xdut.xintegrator.sink)={vcc_la-1.55} v(xdut.xintegrator.sink_e)=0.14
 + v(loop_outp)={vcc_la-0.18} v(loop_outn)={vcc_la-0.18} v(loop_fbp)={vcc_la-0.6} v(loop_fbn)={vcc_la-0.6}
 + v(loop_filter_p)={vcc_la-0.6} v(loop_filter_n)={vcc_la-0.6}
@@ -180,6 +184,14 @@ set la_offset_plot = $curplot
 set la_offset_from = 11e-6
 set la_offset_to = 12e-6
 let la_out = v(outp) - v(outn)
+let la_fb = v(xdut.fbp) - v(xdut.fbn)
+
+* the same step under HOLD, from a balanced start: the correction should stay where it was
+alterparam hold_on = 1
+reset
+tran 1n 3u 0 20n
+set la_hold_plot = $curplot
+let la_fb = v(xdut.fbp) - v(xdut.fbn)
 .endc
 .include $ROOT/tb/measure/limiting_amp.inc
 .end

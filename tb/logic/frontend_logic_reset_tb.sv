@@ -6,7 +6,7 @@ module frontend_logic_reset_tb;
     localparam real PERIOD_NS = 50.0;
     localparam int SAMPLED_CYCLES = 200;
     localparam int SCENARIOS = 4;
-    localparam int OUTPUT_BITS = 17;
+    localparam int OUTPUT_BITS = 18;
 
     logic       clk;
     logic       rst_n;
@@ -14,6 +14,7 @@ module frontend_logic_reset_tb;
     logic [5:0] code;
     logic       done;
     logic [9:0] dc_code;
+    logic       la_hold;
 
     logic clock_running = 1'b0;
     logic varying_cmp = 1'b0;
@@ -27,7 +28,8 @@ module frontend_logic_reset_tb;
         .cmp    (cmp),
         .code   (code),
         .done   (done),
-        .dc_code(dc_code)
+        .dc_code(dc_code),
+        .la_hold(la_hold)
     );
 
     // Clean clock, started and stopped by the scenarios
@@ -39,7 +41,7 @@ module frontend_logic_reset_tb;
     // Count every output bit that is x or z
     task automatic sample();
         logic [OUTPUT_BITS-1:0] outputs;
-        outputs = {done, code, dc_code};
+        outputs = {done, code, dc_code, la_hold};
         samples++;
         for (int i = 0; i < OUTPUT_BITS; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_outputs++;

@@ -38,8 +38,11 @@ module frontend_logic_tb;
     logic [5:0] code;
     logic       done;
     logic [9:0] dc_code;
+    logic       la_hold;
 
     int  seed = SEED;
+    int  hold_cycles = 0;
+    int  hold_at_window_end = 0;
     int  failures = 0;
     int  code_steps = 0;
     int  judged_cycles = 0;
@@ -64,7 +67,8 @@ module frontend_logic_tb;
         .cmp    (cmp),
         .code   (code),
         .done   (done),
-        .dc_code(dc_code)
+        .dc_code(dc_code),
+        .la_hold(la_hold)
     );
 
     // Clean clock, 20 MHz
@@ -158,6 +162,11 @@ module frontend_logic_tb;
         @(posedge clk);
         #1;
         moved = dc_code !== previous_code;
+        // A step of more than one code moves the output by more than the limiting amplifier's
+        // offset loop should follow, so its hold must be up on that cycle.
+        if (done === 1'b1 && moved && la_hold !== 1'b1
+            && (int'(dc_code) > int'(previous_code) + 1 || int'(previous_code) > int'(dc_code) + 1))
+            fail($sformatf("la_hold low while dc_code stepped from %0d to %0d", previous_code, dc_code));
     endtask
 
     // Assert reset between edges and check that it acts at once
@@ -187,6 +196,10 @@ module frontend_logic_tb;
         while (done !== 1'b1 && cycles < CYCLE_LIMIT + 20) begin
             next_cycle(moved);
             cycles++;
+            if (done !== 1'b1 && la_hold !== 1'b1) begin
+                fail($sformatf("%s: la_hold %b at cycle %0d of the search", case_name, la_hold, cycles));
+                break;
+            end
             if (dc_code !== 10'd0 && done !== 1'b1) begin
                 fail($sformatf("%s: dc_code %0d at cycle %0d of the search", case_name, dc_code, cycles));
                 break;
@@ -225,11 +238,17 @@ module frontend_logic_tb;
         repeat (cycles) begin
             next_cycle(moved);
             steps += moved;
+            hold_cycles += la_hold === 1'b1;
             sum += output_mean_mv();
             if (output_mean_mv() < lowest_mv) lowest_mv = output_mean_mv();
             if (output_mean_mv() > highest_mv) highest_mv = output_mean_mv();
         end
         mean_mv = sum / cycles;
+        // After its acquisition a window should end with the limiting amplifier's offset loop free.
+        if (la_hold !== 1'b0) begin
+            hold_at_window_end++;
+            fail($sformatf("la_hold %b at the end of a window of %0d cycles", la_hold, cycles));
+        end
     endtask
 
     // Wait for the slow gear, so that a step starts from it
@@ -456,6 +475,8 @@ module frontend_logic_tb;
                  worst_acquisition, worst_centring_mv);
         $display("logic bench: %0d code steps over %0d judged windows of %0d cycles (%0d cycles)",
                  code_steps, judged_windows, WINDOW_CYCLES, judged_cycles);
+        $display("logic bench: la_hold high on %0d judged cycles, and at the end of %0d windows",
+                 hold_cycles, hold_at_window_end);
         $display("tracking_code_steps = %0d", code_steps);
         $display("failures = %0d", failures);
         $finish;

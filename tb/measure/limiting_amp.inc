@@ -94,6 +94,21 @@ meas tran la_offset_mean avg la_out from=$la_offset_from to=$la_offset_to > /dev
 let offset_mv = abs(la_offset_mean) * 1e3
 echo "offset_mv = $&offset_mv"
 
+* offset loop under HOLD: the correction's rate of change against that of the running loop,
+* both over the first microsecond after the 4 mV step, with the output limited
+meas tran la_free_from find la_fb at=0.2u > /dev/null
+meas tran la_free_to find la_fb at=1.2u > /dev/null
+let free_mv_us = abs(la_free_to - la_free_from) * 1e3
+set la_free_mv_us = $&free_mv_us
+setplot $la_hold_plot
+meas tran la_hold_from find la_fb at=0.2u > /dev/null
+meas tran la_hold_to find la_fb at=1.2u > /dev/null
+let hold_drift_mv_us = abs(la_hold_to - la_hold_from) * 1e3
+let hold_ratio = hold_drift_mv_us / $la_free_mv_us
+echo "offset loop: correction moves $la_free_mv_us mV/us running and $&hold_drift_mv_us mV/us under HOLD"
+echo "hold_drift_mv_us = $&hold_drift_mv_us"
+echo "hold_ratio = $&hold_ratio"
+
 * supply power
 setplot $la_op_plot
 let power_mw = la_supply_w * 1e3

@@ -17,6 +17,9 @@ Limiting amplifier figures on circuits of known answer
 .param fall = 150p
 .param first_edge = 0.4n
 .param settled = 7m
+* the offset loop's correction: running, and under HOLD, in V/s
+.param free_rate = 8e3
+.param hold_rate = 40
 .param twopi = 6.283185307179586
 
 * gain path
@@ -54,6 +57,8 @@ ecollector_b collector_b 0 value={1.2 - 0.5 * v(sweep)}
 * limited output with its edges, and the settling offset
 vedge edge 0 pulse(-0.3 0.3 {first_edge} {rise} {fall} {0.8n - rise} 1.6n)
 vsettle settle 0 pwl(0 0.3 1u {settled})
+vfree free 0 pwl(0 0 3u {3u * free_rate})
+vheld held 0 pwl(0 0 3u {3u * hold_rate})
 
 * supply
 vsupply supply 0 2.5
@@ -94,6 +99,11 @@ set la_offset_plot = $curplot
 set la_offset_from = 11e-6
 set la_offset_to = 12e-6
 let la_out = v(settle)
+let la_fb = v(free)
+
+tran 10n 3u
+set la_hold_plot = $curplot
+let la_fb = v(held)
 .endc
 .include $ROOT/tb/measure/limiting_amp.inc
 .end
