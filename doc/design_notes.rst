@@ -335,9 +335,25 @@ Limiting amplifier pinned in the receiver
    (OUTP − OUTN at +1.36 mV) and every steady light, and it followed the data
    only while OUTP − OUTN exceeded about +20 mV. The 0 to 20 µA and 80 to
    100 µA patterns therefore read all 64 ones as zeros, while the 0 to
-   100 µA pattern passed. Its offset loop evidently rests at the end of its
-   range in the whole circuit, which the block bench (ideal post-amplifier
-   source, a balanced start) does not reach. Not mended in this release.
+   100 µA pattern passed. Cause: at the decks' first operating point the
+   logic is in reset (code 32) and OUTP − OUTN reads +62 mV, beyond the
+   offset loop's range of about ±35 mV, so the operating point puts the
+   integrator at the end of its swing (its outputs about 1.2 V apart). Once
+   the output is trimmed the amplifier's output is limited, and the
+   integrator returns at 0.32 V / (1.38 MΩ × 30 pF), 7.2 mV/µs at its
+   outputs in the block bench, about 1.1 mV/µs referred to the input: more
+   than 100 µs, longer than any deck. Every acquisition of the DC loop does
+   the same on a smaller scale: the loop integrates the front end's offset
+   while dc_code steps, and needs as long again to unwind once the output
+   is centred. Fix: the logic raises la_hold in reset, in the search and
+   while the fast gear steps dc_code by more than one code, and in the
+   limiting amplifier it opens the integrator's input resistors and ties
+   its pair's gates together. A first version with the shunt switch alone
+   moved the correction at 3.24 mV/µs under hold, 45% of its running rate,
+   because the resistors' current left 0.3 mV across the switch, which the
+   pair integrates; with the series switches the rate is 0.0014 mV/µs
+   (``hold_ratio`` 0.0002, ``signoff sim signoff/frontend.toml limiting_amp
+   --corner tt``).
 
 DC loop centring against the trimmed dark level
    The same runs acquired within 3.50 µs (10 µA), 7.50 µs (90 µA) and
@@ -644,6 +660,23 @@ and the selft = 0 fallback is not needed. ``signoff sim signoff/frontend.toml
 startup --corner tt,slow,fast -j 3`` gives a settle_ns of 0 to 0.1 ns at 0
 and 85 C at every corner, so every listed node is within 5 mV of its level
 when the ramp ends. A run takes about 5 s.
+
+Level shifters at the operating point
+   Once the DC DAC's ten level shifters joined the trim DAC's six, the
+   start-up deck's ``.op`` at slow and 0 C failed gmin and source stepping,
+   and its pseudo-transient fell to the solution with every level near 0 V,
+   so settle_ns read the run's full 2000 ns (clean-clone CI of commit
+   c6b637b). The calibration at slow, sample 2, failed its operating point
+   the same way in the CI of commit 72c204c. Node sets on the DAC's bias
+   alone mended 0 C but stopped the 85 C transient at its first time
+   point. Cause: each level shifter is a cross-coupled latch, and sixteen
+   of them left the solver without a start. Fix: node sets put every latch
+   in the state of its input at the operating point (``tb/startup.sp``;
+   ``tb/cosim_nodeset.inc`` for the co-simulating decks, whose bridges read
+   0 there). ``signoff sim signoff/frontend.toml startup -j 2`` then gives
+   0 to 0.1 ns at every corner at 0 and 85 C, and ``signoff sim
+   signoff/frontend.toml cal --corner slow --samples 2 -j 2`` completes both
+   samples (offset 0.44 and 1.90 mV, 79 cycles, no polarity errors).
 
 Transient from zero stalled at slow and hot
    At slow and 85 C the transient stopped at its first time point with

@@ -3,6 +3,7 @@ Front end whole-circuit run
 .include $ROOT/spice/frontend.spice
 .include $ROOT/tb/frontend_bench.inc
 .include $ROOT/tb/frontend_nodeset.inc
+.include $ROOT/tb/cosim_nodeset.inc
 .include $ROOT/tb/frontend_schedule.inc
 .include $ROOT/tb/prbs7.inc
 .include $ROOT/tb/cosim.sp
