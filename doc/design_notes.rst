@@ -336,7 +336,8 @@ Limiting amplifier pinned in the receiver
    only while OUTP − OUTN exceeded about +20 mV. The 0 to 20 µA and 80 to
    100 µA patterns therefore read all 64 ones as zeros, while the 0 to
    100 µA pattern passed. Cause: at the decks' first operating point the
-   logic is in reset (code 32) and OUTP − OUTN reads +62 mV, beyond the
+   co-simulation's bridges read 0 (trim code 0) and OUTP − OUTN reads
+   +62 mV, beyond the
    offset loop's range of about ±35 mV, so the operating point puts the
    integrator at the end of its swing (its outputs about 1.2 V apart). Once
    the output is trimmed the amplifier's output is limited, and the
@@ -347,13 +348,21 @@ Limiting amplifier pinned in the receiver
    while dc_code steps, and needs as long again to unwind once the output
    is centred. Fix: the logic raises la_hold in reset, in the search and
    while the fast gear steps dc_code by more than one code, and in the
-   limiting amplifier it opens the integrator's input resistors and ties
-   its pair's gates together. A first version with the shunt switch alone
-   moved the correction at 3.24 mV/µs under hold, 45% of its running rate,
-   because the resistors' current left 0.3 mV across the switch, which the
-   pair integrates; with the series switches the rate is 0.0014 mV/µs
-   (``hold_ratio`` 0.0002, ``signoff sim signoff/frontend.toml limiting_amp
-   --corner tt``).
+   limiting amplifier it ties the two sides of the integrator's input
+   together. Three versions were simulated. A shunt at the pair's gates
+   alone moved the correction at 3.24 mV/µs under hold, 45% of its running
+   rate, because the resistors' current left 0.3 mV across the switch,
+   which the pair integrates. Series switches in the resistors with that
+   shunt held it (0.0014 mV/µs), but left the gates without a DC path, and
+   the receiver's operating point in hold failed gmin and source stepping
+   and then its pseudo-transient. The design keeps two shunts, one after
+   the 20 kΩ segments and one at the gates: 0.0012 mV/µs (``hold_ratio``
+   0.00017 at tt, at most 0.00047 over five samples, ``signoff sim
+   signoff/frontend.toml limiting_amp --corner tt``), with a DC path
+   everywhere. The first shunt loads the output with about 40 kΩ while it
+   holds. The decks' operating point reads the logic's outputs as 0, so
+   ``tb/cosim.sp`` holds LA_HOLD high for the first 5 ns, inside the reset
+   that every deck starts with, as the logic in reset does.
 
 DC loop centring against the trimmed dark level
    The same runs acquired within 3.50 µs (10 µA), 7.50 µs (90 µA) and

@@ -127,24 +127,26 @@ cwire_outn outn gnd 20f
 * A Miller integrator with a gain near 13 ahead of the transconductor raises the offset loop's
 * DC gain by that much, while the corner is still set by the input resistors, the Miller caps and
 * the transconductor alone.
-.subckt limiting_amp_integrator outp outn fbp fbn hold_p hold_n vcc_la gnd ib_la
+.subckt limiting_amp_integrator outp outn fbp fbn hold_n vcc_la gnd ib_la
 
 * input resistors
 * A short 20 kOhm first segment keeps the 0.26 pF of the long resistor's body off the output.
 xrpa outp xpa gnd rppd w=0.5u l=38.6u
-xrpb xpa xpr gnd rppd w=0.5u l=2686u  ; 1.38 MOhm
+xrpb xpa xp gnd rppd w=0.5u l=2686u  ; 1.38 MOhm
 xrna outn xna gnd rppd w=0.5u l=38.6u
-xrnb xna xnr gnd rppd w=0.5u l=2686u
+xrnb xna xn gnd rppd w=0.5u l=2686u
 
 * hold
-* While HOLD is up, hold_p is at VCC_LA and hold_n at ground: the series switches open the input
-* resistors and the shunt ties the pair's gates together, so the pair sees no difference and
-* the Miller caps keep the correction; it drifts only through the 60 kOhm loads (1.8 ms).
-* A shunt alone would leave its own drop from the resistors' current at the gates, which the
-* pair integrates at almost half the running rate. The gates sit near 2.3 V, so pmos switch them.
-xmsp xpr hold_p xp vcc_la sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; kOhms against 1.38 MOhm
-xmsn xnr hold_p xn vcc_la sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmhold xp hold_n xn vcc_la sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* While HOLD is up hold_n is at ground and two shunts tie the sides together: the first, after
+* the 20 kOhm segments, leaves a few mV of the limited output across the long resistors, and
+* the second ties the pair's gates, so the pair sees well under a microvolt and the Miller caps
+* keep the correction. A shunt at the gates alone left 0.3 mV there from the resistors' current
+* (3.24 mV/us at the integrator's outputs, almost half the running rate); series switches in
+* the resistors left the gates without a DC path and the operating point in hold failed. The
+* first shunt loads the output with about 40 kOhm while it holds. The gates sit near 2.3 V, so
+* pmos with their gates at ground switch them.
+xmhold_r xpa hold_n xna vcc_la sg13_hv_pmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u  ; about 300 Ohm
+xmhold_g xp hold_n xn vcc_la sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; about 600 Ohm
 
 * integrator pair
 * The gates take no current, so the megohm resistors add no offset. Its own offset reaches the
@@ -164,7 +166,7 @@ xrsink sink_e gnd gnd rppd w=1u l=27u  ; 7.1 kOhm, 0.14 V for a fifth of the dio
 
 .subckt limiting_amp inp inn outp outn hold vcc_la vddd gnd ib_la
 xgain inp inn outp outn fbp fbn vcc_la gnd ib_la limiting_amp_gain
-xintegrator outp outn fbp fbn hold_p hold_n vcc_la gnd ib_la limiting_amp_integrator
-* HOLD from the logic on VDDD: hold_p rises to VCC_LA and hold_n falls to ground while it is high
+xintegrator outp outn fbp fbn hold_n vcc_la gnd ib_la limiting_amp_integrator
+* HOLD from the logic on VDDD: hold_n falls to ground while it is high
 xshift hold hold_p hold_n vcc_la vddd gnd level_shifter
 .ends limiting_amp

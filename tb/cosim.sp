@@ -36,4 +36,10 @@ Xbuffer_r6 r6 e6 vddd 0 sg13g2_buf_1
 Xbuffer_r7 r7 e7 vddd 0 sg13g2_buf_1
 Xbuffer_r8 r8 e8 vddd 0 sg13g2_buf_1
 Xbuffer_r9 r9 e9 vddd 0 sg13g2_buf_1
-Xbuffer_hold la_hold hold_line vddd 0 sg13g2_buf_1
+
+* The bridges read 0 at the operating point, before the logic's first evaluation, so la_hold
+* would be low there while the logic in reset holds it high: the operating point would put the
+* limiting amplifier's offset integrator at the end of its swing. The bench therefore holds the
+* line high for the first 5 ns, inside the reset that every deck starts with.
+Vhold_start hold_start 0 pwl(0 {vddd} 5n {vddd} 5.1n 0)
+Xgate_hold la_hold hold_line hold_start vddd 0 sg13g2_or2_1

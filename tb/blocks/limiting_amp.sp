@@ -80,7 +80,7 @@ cloop_inp loop_inp 0 20f
 cloop_inn loop_inn 0 20f
 xloop_gain loop_inp loop_inn loop_outp loop_outn loop_fbp loop_fbn loop_vcc_la 0 loop_ib_la
 + limiting_amp_gain
-xloop_integrator loop_outp loop_outn loop_filter_p loop_filter_n 0 loop_vcc_la loop_vcc_la 0 loop_ib_la
+xloop_integrator loop_outp loop_outn loop_filter_p loop_filter_n loop_vcc_la loop_vcc_la 0 loop_ib_la
 + limiting_amp_integrator
 vprobe_p loop_fbp loop_filter_p dc 0 ac {va}
 vprobe_n loop_fbn loop_filter_n dc 0 ac {va} 180
@@ -89,6 +89,9 @@ iprobe_n 0 loop_fbn dc 0 ac {ia} 180
 cloop_outp loop_outp 0 100f
 cloop_outn loop_outn 0 100f
 rloop loop_outp loop_outn 5k
+
+* HOLD's level shifter is a latch: start it in the state that HOLD asks for
+.nodeset v(xdut.hold_n)={vcc_la * (1 - hold_on)} v(xdut.hold_p)={vcc_la * hold_on}
 
 * start near the bias point, because the self-heating HBT models stall from zero
 .nodeset v(ib_la)=0.88 v(loop_ib_la)=0.88
@@ -100,7 +103,7 @@ rloop loop_outp loop_outn 5k
 + v(xdut.xgain.tc)={vcc_la-1.58} v(xdut.xgain.c1p)={vcc_la-0.83} v(xdut.xgain.c1n)={vcc_la-0.83}
 + v(xdut.xgain.c2p)={vcc_la-1.12} v(xdut.xgain.c2n)={vcc_la-1.12} v(xdut.xgain.c3p)={vcc_la-1.12} v(xdut.xgain.c3n)={vcc_la-1.12}
 + v(xdut.xgain.c4p)={vcc_la-1.11} v(xdut.xgain.c4n)={vcc_la-1.11}
-+ v(xdut.xintegrator.xp)={vcc_la-0.18} v(xdut.xintegrator.xn)={vcc_la-0.18} v(xdut.xintegrator.xpa)={vcc_la-0.18} v(xdut.xintegrator.xna)={vcc_la-0.18} v(xdut.xintegrator.xpr)={vcc_la-0.18} v(xdut.xintegrator.xnr)={vcc_la-0.18}
++ v(xdut.xintegrator.xp)={vcc_la-0.18} v(xdut.xintegrator.xn)={vcc_la-0.18} v(xdut.xintegrator.xpa)={vcc_la-0.18} v(xdut.xintegrator.xna)={vcc_la-0.18}
 + v(xdut.xintegrator.is)={vcc_la-1.13} v(xdut.xintegrator.sink)={vcc_la-1.55} v(xdut.xintegrator.sink_e)=0.14
 + v(loop_outp)={vcc_la-0.18} v(loop_outn)={vcc_la-0.18} v(loop_fbp)={vcc_la-0.6} v(loop_fbn)={vcc_la-0.6}
 + v(loop_filter_p)={vcc_la-0.6} v(loop_filter_n)={vcc_la-0.6}
