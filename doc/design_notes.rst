@@ -364,6 +364,23 @@ Limiting amplifier pinned in the receiver
    ``tb/cosim.sp`` holds LA_HOLD high for the first 5 ns, inside the reset
    that every deck starts with, as the logic in reset does.
 
+Output common mode under light
+   With the limiting amplifier following the data, the receiver deck under
+   light (commit 8184aa0, tt) showed OUTP and OUTN at a common mode of
+   2.243 V with 90 µA of steady light against 2.006 V dark. The DC loop
+   cancels the photocurrent's difference at the replica, but both TIA
+   outputs still fall by about 90 µA × Rf, and the post-amplifier's resistor
+   tail, which sits at about 0.2 V, loses most of its current: its gain
+   falls and its loads pull the outputs up. At 2.24 V the limiting
+   amplifier's first pair, whose collectors sit one Vbe under VCC_LA, has
+   about 0.6 V forward across its base-collector junctions. Both decks that
+   reached a strong pattern there stopped with 'timestep too small' at a
+   post-amplifier cascode or a TIA device (13.39 µs and 12.63 µs). Not
+   mended in this release: a current-source tail needs more than the
+   0.2 V that the core's output level leaves, so the post-amplifier's input
+   level and tail are to be redesigned together with the limiting
+   amplifier's input range.
+
 DC loop centring against the trimmed dark level
    The same runs acquired within 3.50 µs (10 µA), 7.50 µs (90 µA) and
    6.80 µs (from 90 to 50 µA), each within 10 µs, but centred 3.31, 4.40 and

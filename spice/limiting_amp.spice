@@ -10,8 +10,9 @@
 xqdiode ib_la ib_la bias_e gnd npn13G2 Nx=1
 xrdiode bias_e gnd gnd rppd w=1u l=3.6u  ; 1 kOhm, 0.1 V of degeneration for the ratios
 * The tail bases draw a switching current when a stage limits, so the bias line is decoupled;
-* without it a 100 uA pattern stopped the whole circuit with 'timestep too small' at the diode.
-xcbias ib_la gnd cap_cmim w=26u l=26u  ; 1 pF
+* without it a 100 uA pattern stopped the whole circuit with 'timestep too small' at the diode,
+* and with 1 pF it did again once the offset loop let the amplifier follow the data.
+xcbias ib_la gnd cap_cmim w=52u l=52u  ; 4 pF
 
 * cascode bias, stages 2 to 4
 * vcas sits 0.3 V under VCC_LA, so each pair keeps Vbc near 0.3 V and the off cascode about
