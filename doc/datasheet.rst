@@ -281,7 +281,7 @@ After DONE the logic reads the comparator on every clock edge. A decision of
 lowers OUTP − OUTN, so the loop settles where half the decisions read 1, the
 median of the output. Its slow gear sums the decisions and steps one code
 when the sum reaches ±64. Its fast gear takes over after 32 agreeing
-decisions in a row and doubles its step every four cycles up to 16 codes. The
+decisions in a row and doubles its step every eight cycles up to 16 codes. The
 DC DAC steps 0.118 µA at the low end and reaches 120.6 µA at tt (120.2 µA at
 slow, 120.9 µA at fast), so 100 µA of steady light is cancelled at every
 corner. Code 0 puts no current into REP_IN, so the dark rows of the front end

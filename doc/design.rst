@@ -490,7 +490,7 @@ accumulator, steps dc_code by one code when the sum reaches +64 or −64, and
 clears it. A slow step against the direction of the step before it starts a
 hold of 64 cycles, in which decisions are not summed. The fast gear takes over
 on the 32nd decision in a row that agrees, steps every cycle, and doubles its
-step after every four agreeing cycles. The first sign change returns the loop
+step after every eight agreeing cycles. The first sign change returns the loop
 to the slow gear with the accumulator cleared. A centred, filtered and sampled
 PRBS-7 gives at most 14 agreeing decisions in a row, so the fast gear stays out
 of the data once the loop is centred (entered on the fourth, it stepped on 9758
@@ -500,11 +500,11 @@ of 22352 judged cycles of the testbench).
 Agreeing decisions in a row        Step a cycle, codes
 =================================  ===================
 1 to 31                            slow gear
-32 to 35                           1
-36 to 39                           2
-40 to 43                           4
-44 to 47                           8
-48 and more                        16
+32 to 39                           1
+40 to 47                           2
+48 to 55                           4
+56 to 63                           8
+64 and more                        16
 =================================  ===================
 
 dc_code stops at 0 and at 1023 and never wraps. The parameters of

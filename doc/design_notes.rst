@@ -906,6 +906,19 @@ Fast gear dither while centred
    steps, at most one step in each pattern window, acquisition within 106
    cycles and centring within 1.54 mV.
 
+Fast gear hunting under steady light
+   In the receiver deck from dark (commit 66912e1's logic, tt) the loop under
+   10 µA of steady light hunted between dc_code 84 and 92, +1.98 and
+   −1.48 mV at OUTP − OUTN, about every 1.6 µs: a residual of a few codes is
+   well above the decision noise, so 32 decisions in a row agree, and with
+   single steps for only four cycles the fast gear crossed the threshold in
+   steps of two and overshot by 8 codes. The judged pattern period then sat
+   3.31 mV from the dark level. The fast gear now takes single steps for
+   eight cycles before it doubles (FAST_DWELL = 8), so a residual of up to
+   eight codes is crossed one code at a time. The testbench counts 0
+   failures, 1040 steps, acquisition within 152 cycles (against 200) and
+   centring within 1.52 mV.
+
 Logic flow
 ----------
 

@@ -373,7 +373,7 @@ cases came out of both.
        agreeing decisions (the plan's 4 dithered the code on 9758 of 22352
        judged cycles of the logic bench) and left on a sign change.
      - ``logic_bench`` (light steps of 10, 50 and 100 µA up and down from
-       the slow gear, each acquired within 106 cycles) and
+       the slow gear, each acquired within 152 cycles) and
        ``acquisition_us`` of the receiver decks.
    * - R25
      - A slow gear stepping on windows of agreeing decisions dithers into

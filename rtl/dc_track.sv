@@ -5,7 +5,7 @@ module dc_track #(
     parameter int SLOW_LIMIT = 64,
     parameter int HOLD_CYCLES = 64,
     parameter int FAST_ENTRY = 32,
-    parameter int FAST_DWELL = 4,
+    parameter int FAST_DWELL = 8,
     parameter int FAST_DOUBLINGS = 4
 ) (
     input  logic       clk,
