@@ -21,7 +21,9 @@ Receiver loss of signal: 0 to 100 uA, dark, then 0 to 5 uA
 .param t_light_1 = {t_check_1}
 .param t_prbs_1 = {t_light_1 + 7u}
 .param t_dark_2 = {t_prbs_1 + 4 * 2 * t_period}
-.param t_light_2 = {t_dark_2 + 3u}
+* The dark segment lasts 6 us, within the 10 us that LOS has to assert: the fast gear takes
+* about 4 us to bring dc_code down from the 0 to 100 uA pattern's 430 codes.
+.param t_light_2 = {t_dark_2 + 6u}
 .param t_prbs_2 = {t_light_2 + 29 * 2 * t_period}
 .param t_stop = {t_prbs_2 + 2 * t_period + 10n}
 .csparam t_dark_from = {t_dark_from}
