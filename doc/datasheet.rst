@@ -290,36 +290,41 @@ so the centring under light is judged against the trimmed dark level.
 
 The receiver decks are run outside CI, at tt only, by ``make receiver``
 (``signoff sim tb/receiver.toml receiver_dark receiver_light receiver_los
---corner tt``), because each takes 20 to 35 minutes of one core. In the run
-of this release the DC loop acquired and centred the output as follows, with
-the centring taken against the trimmed dark level (+1.36 mV at OUTP − OUTN).
+--corner tt``), because each takes 44 to 53 minutes of one core with three
+runs sharing the machine. The runs of commit d68defb gave the following, with
+the centring taken against the trimmed dark level (+1.37 mV at OUTP − OUTN)
+and the bits judged about zero at LA_OUTP − LA_OUTN.
 
-===============================  ===============  ===========  ===========  =========  ==========
-Light (average photocurrent)     Pattern          Acquisition  Centring     DC code    Bit errors
-===============================  ===============  ===========  ===========  =========  ==========
-10 µA, from dark                 0 to 20 µA       3.50 µs      3.31 mV      84 to 92   64 of 127
-90 µA, from dark                 80 to 100 µA     7.50 µs      4.40 mV      752 to 796 64 of 127
-50 µA, from 90 µA                0 to 100 µA      6.80 µs      18.85 mV     396 to 436 0 of 127
-50 µA, from dark                 0 to 100 µA      6.50 µs      21.18 mV                0 of 127
-2.5 µA, from dark                0 to 5 µA        5.40 µs      1.40 mV                 64 of 127
-===============================  ===============  ===========  ===========  =========  ==========
+===============================  ===============  ===========  ===========  ===========  ==========
+Light (average photocurrent)     Pattern          Acquisition  Centring     Eye at zero  Bit errors
+===============================  ===============  ===========  ===========  ===========  ==========
+10 µA, from dark                 0 to 20 µA       4.10 µs      2.87 mV      316.3 mV     0 of 127
+90 µA, from dark                 80 to 100 µA     6.40 µs      0.06 mV      316.4 mV     0 of 127
+50 µA, from 90 µA                0 to 100 µA      (stopped)
+50 µA, from dark                 0 to 100 µA      5.50 µs      17.67 mV     316.0 mV     0 of 127
+===============================  ===============  ===========  ===========  ===========  ==========
 
-The last two lines come from the deck of the loss of signal. LOS was asserted
-in the dark after calibration and deasserted at the end of both patterns, but
-it had not asserted 3 µs after the 0 to 100 µA light went dark, while the DC
-loop was still stepping its code back down.
+The deck from dark met every one of its checks: both calibrations ended at
+code 31 in 79 cycles, LOS was asserted in the dark after each, and the
+limiting amplifier and detector took 16.20 mW from VCC_LA (limit 25 mW)
+beside the front end's 33.58 mW. The other two decks stopped with 'timestep
+too small' at a TIA npn13G2 within 0.25 µs of the start of a 0 to 100 µA
+pattern (at 20.55 µs and 12.54 µs), so the last segment under light, the
+dark and weak segments of the loss of signal and its checks after them were
+not reached; the loss-of-signal deck's first pattern period was judged
+before its stop. That pattern's mean at OUTP − OUTN sat 17.7 mV from the dark
+level while its steady light had been centred within 2.6 mV: both TIA outputs fall with the photocurrent, the
+post-amplifier's resistor tail loses current, and its output common mode
+rises from 2.01 V dark to 2.14 V at 50 µA and 2.24 V at 90 µA, which also
+puts the limiting amplifier's first pair about 0.68 V into forward
+base-collector bias on the strong pattern. These rows therefore stand in the
+open items.
 
-In the same runs the limiting amplifier and detector took 16.21 mW from
-VCC_LA (limit 25 mW), the front end 33.58 mW, and the largest npn13G2 Vce
-was 1.400 V (at 90 µA). Every acquisition is within its 10 µs budget, but no
-centring is within 3 mV, and the bits are not yet judged correctly about zero at
-LA_OUTP − LA_OUTN. In the whole circuit the limiting amplifier's output rests
-at −323 mV (its negative limit) from the first operating point on, and it
-follows the data only while OUTP − OUTN exceeds about +20 mV, so the
-0 to 20 µA and 80 to 100 µA patterns read every 1 as a 0. Its block bench,
-driven from an ideal post-amplifier model and started balanced, does not show
-this. The eye at LA_OUTP − LA_OUTN about zero is therefore not given in this
-release, and the receiver rows stand in the open items.
+The limiting amplifier's offset loop is held (LA_HOLD) in reset, in the
+search and while the DC loop's fast gear steps its code by more than one;
+without the hold its integrator wound to the end of its range at the first
+operating point and during each acquisition, and the output stayed at its
+negative limit for longer than any deck.
 
 
 Limiting amplifier
@@ -393,11 +398,9 @@ Start-up
 The TIA biases itself through its feedback loop. With VCC, VDDD and the bias
 currents ramped from zero in 1 µs, the core and post-amplifier levels settle
 within 5 mV of their operating point at most 0.1 ns after the ramp ends at
-every corner and temperature but slow and 0 C, with the kit's self-heating
-model on (row startup of the clean-clone CI run of commit c6b637b). At slow
-and 0 C the deck's own operating point, which gives the levels to settle to,
-fell to the all-off solution once the DC DAC was added, so that run reads
-its full length (2000 ns). This is an open item. Hold RST_N low
+every corner at 0 and 85 C, with the kit's self-heating model on
+(``signoff sim signoff/frontend.toml startup -j 2``, commit 39f9b5b; the CI
+run named under the characteristics table gives the row). Hold RST_N low
 for 1 µs after both supplies are in range, as given
 under Operating conditions.
 
@@ -414,9 +417,10 @@ replica, signal, the resistors are drawn from unit rsil segments
 interdigitated between the two TIAs, and the dummy capacitor sits beside the
 replica input. The picture is written by ``layout/plot.py`` (``make plot``).
 The logic is placed and routed by the stock OpenROAD flow
-(``make flow``): 483 standard cells, 57 of them flip-flops, in 7016.3 µm² of
-cells on a 184.0 µm square, with no routing violation (``python3
-flow/run_flow.py`` with NUM_CORES=1). Its routed layout is
+(``make flow``): 522 standard cells in 7466.3 µm² of cells on a
+23006.6 µm² core, with no routing violation, setup slack 8.01 ns and hold
+slack 0.12 ns (``python3 flow/run_flow.py`` with NUM_CORES=1, commit
+756a651). Its routed layout is
 not part of the analog core.
 
 Open items
@@ -424,12 +428,10 @@ Open items
 
 * Two resets of the same part end one code apart in about 5% of parts (see
   Offset calibration). No majority count that fits in 100 cycles closes it.
-* In the receiver the limiting amplifier's output rests at its negative limit
-  unless OUTP − OUTN exceeds about +20 mV, so the bits under light are not
-  yet judged correctly about zero, and no centring under light is within
-  3 mV (see Receiver under light).
+* Two of the three receiver decks stop with 'timestep too small' on a 0 to
+  100 µA pattern, and that pattern's mean sits 17.7 mV from the dark level,
+  where the output common mode rises under light (see Receiver under light).
 * The receiver decks run outside CI and at tt only.
-* The start-up row is not shown at slow and 0 C (see Start-up).
 * The loss-of-signal levels miss over mismatch at fast, and in one sample at
   tt and at slow.
 * The untrimmed offset is reported without a limit.
