@@ -148,6 +148,14 @@ def test_limiting_amp_figures(tmp_path):
     assert run.figures["power_mw"] == pytest.approx(6.25, rel=1e-6)
 
 
+def test_limiting_amp_stuck_loop_gives_no_hold_ratio(tmp_path):
+    run = run_deck("limiting_amp_synthetic.sp", tmp_path, {"free_rate": 0})
+    assert not run.failed, run.output
+    assert "hold_ratio" not in run.figures
+    assert "does not move" in run.output
+    assert run.figures["offset_mv"] == pytest.approx(7.0, abs=0.01)
+
+
 def test_limiting_amp_hold_drift_either_way(tmp_path):
     run = run_deck("limiting_amp_synthetic.sp", tmp_path, {"free_rate": -8e3, "hold_rate": 400})
     assert not run.failed, run.output

@@ -104,10 +104,17 @@ setplot $la_hold_plot
 meas tran la_hold_from find la_fb at=0.2u > /dev/null
 meas tran la_hold_to find la_fb at=1.2u > /dev/null
 let hold_drift_mv_us = abs(la_hold_to - la_hold_from) * 1e3
-let hold_ratio = hold_drift_mv_us / $la_free_mv_us
+let la_free_rate = $la_free_mv_us
 echo "offset loop: correction moves $la_free_mv_us mV/us running and $&hold_drift_mv_us mV/us under HOLD"
 echo "hold_drift_mv_us = $&hold_drift_mv_us"
-echo "hold_ratio = $&hold_ratio"
+* A loop that does not move when running (one stuck at a rail) gives no ratio, and the row
+* reads no value for it.
+if la_free_rate gt 0
+  let hold_ratio = hold_drift_mv_us / la_free_rate
+  echo "hold_ratio = $&hold_ratio"
+else
+  echo "offset loop: the running correction does not move, no hold ratio"
+end
 
 * supply power
 setplot $la_op_plot
