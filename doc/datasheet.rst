@@ -255,8 +255,10 @@ parts whose two resets end one code apart         4.85%         model, ``make tr
 The block runs are ``signoff sim model/records.toml BENCH --corner tt``, with
 ``--samples 10`` for the DAC and ``--samples 20`` for the comparator offset.
 The trim record uses the untrimmed spread of the fifteen cal runs of a
-clean-clone CI run of commit 26f3dba (σ 10.61 mV), which the run named under
-the characteristics table repeated exactly. Because the decision
+clean-clone CI run of commit 26f3dba (σ 10.61 mV). The run named under the
+characteristics table draws other samples, since the DC DAC's and the hold's
+devices were added (untrimmed 1.77 to 17.56 mV), and was not fed to the
+record. Because the decision
 noise can turn a decision whose residual is within it of zero, about one part
 in twenty returns a code one step away on a second reset. The offset of
 either code stays within the 8 mV limit, but the specification asks for the
@@ -441,7 +443,8 @@ Plots
 
 ``doc/plots.py`` (``make plots``) writes ``transimpedance.png``,
 ``calibration.png`` and ``eye.png`` from the run folders of a ``signoff
-run``. The plots shown come from the CI run named under the characteristics
-table. It runs the ac decks and the whole-circuit deck that signoff kept
+run``. The plots shown come from the clean-clone CI run of commit 8f0373e,
+before the DC DAC and the receiver were added; they were not redrawn from the
+run named under the characteristics table. It runs the ac decks and the whole-circuit deck that signoff kept
 again, with their waveforms written out. ``noise_density.png`` comes from
 the spectrum that ``make noise-spectrum`` writes.

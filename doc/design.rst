@@ -871,7 +871,8 @@ parts whose two resets give different codes   4.85%            10.0%
 
 The record above is ``make trim-record CAL_RUN=...`` with the cal runs of the
 clean-clone CI run of commit 26f3dba, whose fifteen untrimmed offsets the CI run of
-commit 8f0373e repeated exactly. The decision noise (173 µV) leaves out
+commit 8f0373e repeated exactly (later runs draw other samples, since the DC DAC's
+and the hold's devices were added). The decision noise (173 µV) leaves out
 the TIA's own noise low-passed by the filter, so the record is also run with
 it doubled. The trimmed offset centres on half an LSB, because the search
 keeps the highest code whose decision still reads OUTP above OUTN. Two resets

@@ -381,6 +381,17 @@ Output common mode under light
    level and tail are to be redesigned together with the limiting
    amplifier's input range.
 
+Hold ratio masking a fault
+   In the clean-clone CI of commit 65bb977 the fault offset_loop_sign was
+   not caught: its latched loop leaves the running correction still, the
+   new hold measure divided by that zero rate, and ngspice's "argument out of
+   range for divide" made four runs give no value for la_offset_mv instead
+   of failing it. The measure now prints no hold ratio for a loop that does
+   not move (a known-answer case in ``tests/test_measure.py``), and the
+   patched copy then reads 309.5 to 321.1 mV of offset at fast (``signoff sim
+   signoff/frontend.toml limiting_amp --corner fast -j 6`` on a copy with
+   the patch applied).
+
 DC loop centring against the trimmed dark level
    The same runs acquired within 3.50 µs (10 µA), 7.50 µs (90 µA) and
    6.80 µs (from 90 to 50 µA), each within 10 µs, but centred 3.31, 4.40 and

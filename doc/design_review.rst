@@ -363,9 +363,8 @@ cases came out of both.
        "schematic, with the extracted core", and the stretch rows
        ``power_every_corner``, ``vcc_current`` and ``vddd_current`` give
        power and currents at every corner.
-     - ``doc/characteristics.py`` (``make characteristics``). The committed
-       table is still that of the CI run of commit 8f0373e, because no later
-       CI run has measured every row, and it is listed in ``signoff/pending``.
+     - ``doc/characteristics.py`` (``make characteristics``), whose
+       committed table is that of the clean-clone CI run of commit 606300f.
    * - R24
      - A DC loop that acquires once and then tracks slowly took 32 to 64 µs
        from 20 to 100 µA of light, against 10 µs.
