@@ -10,3 +10,8 @@ Ibias_los vcc_la ib_los 20u
 Cload_p la_outp 0 100f
 Cload_n la_outn 0 100f
 Rload la_outp la_outn 5k
+
+* Fifty Newton iterations a time point before the step is cut: with the default ten, strong
+* patterns stopped the receiver decks with 'timestep too small' once the limiting amplifier followed the
+* data.
+.option itl4=50

@@ -4,10 +4,6 @@ Receiver loss of signal: 0 to 100 uA, dark, then 0 to 5 uA
 .include $ROOT/spice/receiver.spice
 .include $ROOT/tb/receiver_bench.inc
 .include $ROOT/tb/receiver_nodeset.inc
-* Fifty Newton iterations a time point before the step is cut: with the default ten, strong
-* patterns stopped the decks with 'timestep too small' once the limiting amplifier followed the
-* data.
-.option itl4=50
 .include $ROOT/tb/receiver_schedule.inc
 .include $ROOT/tb/prbs7.inc
 .include $ROOT/tb/cosim.sp

@@ -40,11 +40,8 @@
 * the limiting amplifier's HOLD level shifter in hold, as the logic in reset holds it
 .nodeset v(xrx.xla.hold_p)={vcc_la} v(xrx.xla.hold_n)=0
 
-* Level shifters of the front end of the DC DAC and the trim DAC, at the codes of the operating point
-* The d_cosim bridges read 0 there, before the logic's first evaluation, so every code line is
-* low. Each level shifter is a latch; with sixteen of them the operating point of a calibration
-* at slow with one mismatch sample failed gmin and source stepping and then its
-* pseudo-transient, and with these it converges in gmin stepping.
+* level shifters of the front end's DC DAC and trim DAC, as in tb/cosim_nodeset.inc under the
+* receiver's hierarchy: every code line reads 0 at the operating point
 .nodeset v(xrx.xfe.xdc.gp0)=0 v(xrx.xfe.xdc.gn0)={vdd} v(xrx.xfe.xdc.gp1)=0 v(xrx.xfe.xdc.gn1)={vdd} v(xrx.xfe.xdc.gp2)=0 v(xrx.xfe.xdc.gn2)={vdd} v(xrx.xfe.xdc.gp3)=0 v(xrx.xfe.xdc.gn3)={vdd}
 + v(xrx.xfe.xdc.gp4)=0 v(xrx.xfe.xdc.gn4)={vdd} v(xrx.xfe.xdc.gp5)=0 v(xrx.xfe.xdc.gn5)={vdd} v(xrx.xfe.xdc.gp6)=0 v(xrx.xfe.xdc.gn6)={vdd} v(xrx.xfe.xdc.gp7)=0 v(xrx.xfe.xdc.gn7)={vdd}
 + v(xrx.xfe.xdc.gp8)=0 v(xrx.xfe.xdc.gn8)={vdd} v(xrx.xfe.xdc.gp9)=0 v(xrx.xfe.xdc.gn9)={vdd} v(xrx.xfe.xdac.gp0)=0 v(xrx.xfe.xdac.gn0)={vdd} v(xrx.xfe.xdac.gp1)=0 v(xrx.xfe.xdac.gn1)={vdd}
