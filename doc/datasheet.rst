@@ -293,34 +293,29 @@ so the centring under light is judged against the trimmed dark level.
 The receiver decks are run outside CI, at tt only, by ``make receiver``
 (``signoff sim tb/receiver.toml receiver_dark receiver_light receiver_los
 --corner tt``), because each takes 44 to 53 minutes of one core with three
-runs sharing the machine. The runs of commit d68defb gave the following, with
-the centring taken against the trimmed dark level (+1.37 mV at OUTP − OUTN)
-and the bits judged about zero at LA_OUTP − LA_OUTN.
+runs sharing the machine. In the runs of commit d68defb the deck from dark
+completed and met every one of its checks, with the centring taken against
+the trimmed dark level (+1.37 mV at OUTP − OUTN) and the bits judged about
+zero at LA_OUTP − LA_OUTN:
 
 ===============================  ===============  ===========  ===========  ===========  ==========
 Light (average photocurrent)     Pattern          Acquisition  Centring     Eye at zero  Bit errors
 ===============================  ===============  ===========  ===========  ===========  ==========
 10 µA, from dark                 0 to 20 µA       4.10 µs      2.87 mV      316.3 mV     0 of 127
-90 µA, from dark                 80 to 100 µA     6.40 µs      0.06 mV      316.4 mV     0 of 127
-50 µA, from 90 µA                0 to 100 µA      (stopped)
-50 µA, from dark                 0 to 100 µA      5.50 µs      17.67 mV     316.0 mV     0 of 127
 ===============================  ===============  ===========  ===========  ===========  ==========
 
-The deck from dark met every one of its checks: both calibrations ended at
-code 31 in 79 cycles, LOS was asserted in the dark after each, and the
-limiting amplifier and detector took 16.20 mW from VCC_LA (limit 25 mW)
-beside the front end's 33.58 mW. The other two decks stopped with 'timestep
-too small' at a TIA npn13G2 within 0.25 µs of the start of a 0 to 100 µA
-pattern (at 20.55 µs and 12.54 µs), so the last segment under light, the
-dark and weak segments of the loss of signal and its checks after them were
-not reached; the loss-of-signal deck's first pattern period was judged
-before its stop. That pattern's mean at OUTP − OUTN sat 17.7 mV from the dark
-level while its steady light had been centred within 2.6 mV: both TIA outputs fall with the photocurrent, the
-post-amplifier's resistor tail loses current, and its output common mode
-rises from 2.01 V dark to 2.14 V at 50 µA and 2.24 V at 90 µA, which also
-puts the limiting amplifier's first pair about 0.68 V into forward
-base-collector bias on the strong pattern. These rows therefore stand in the
-open items.
+Both calibrations ended at code 31 in 79 cycles, LOS was asserted in the dark
+after each, and the limiting amplifier and detector took 16.20 mW from VCC_LA
+(limit 25 mW) beside the front end's 33.58 mW. The other two decks stopped
+with 'timestep too small' at a TIA npn13G2 within 0.25 µs of the start of a
+0 to 100 µA pattern, so those runs are void and no figure of theirs is given:
+the 90 µA and 50 µA segments and the loss-of-signal checks are not
+characterised in this release. In the deck from dark the output common mode
+of OUTP and OUTN is 2.006 V dark and 2.034 V at 10 µA, and it rises past
+2.08 V within 0.3 µs of a 100 µA step: both TIA outputs fall with the
+photocurrent and the post-amplifier's resistor tail loses current. The same
+run reports 0.68 V forward across an npn13G2 base-collector junction. These
+rows stand in the open items.
 
 The limiting amplifier's offset loop is held (LA_HOLD) in reset, in the
 search and while the DC loop's fast gear steps its code by more than one;
@@ -431,8 +426,9 @@ Open items
 * Two resets of the same part end one code apart in about 5% of parts (see
   Offset calibration). No majority count that fits in 100 cycles closes it.
 * Two of the three receiver decks stop with 'timestep too small' on a 0 to
-  100 µA pattern, and that pattern's mean sits 17.7 mV from the dark level,
-  where the output common mode rises under light (see Receiver under light).
+  100 µA pattern, so the receiver at 50 and 90 µA and its loss-of-signal
+  checks are not characterised; the output common mode rises under light
+  (see Receiver under light).
 * The receiver decks run outside CI and at tt only.
 * The loss-of-signal levels miss over mismatch at fast, and in one sample at
   tt and at slow.

@@ -365,21 +365,23 @@ Limiting amplifier pinned in the receiver
    that every deck starts with, as the logic in reset does.
 
 Output common mode under light
-   With the limiting amplifier following the data, the receiver deck under
-   light (commit 8184aa0, tt) showed OUTP and OUTN at a common mode of
-   2.243 V with 90 µA of steady light against 2.006 V dark. The DC loop
-   cancels the photocurrent's difference at the replica, but both TIA
-   outputs still fall by about 90 µA × Rf, and the post-amplifier's resistor
-   tail, which sits at about 0.2 V, loses most of its current: its gain
-   falls and its loads pull the outputs up. At 2.24 V the limiting
-   amplifier's first pair, whose collectors sit one Vbe under VCC_LA, has
-   about 0.6 V forward across its base-collector junctions. Both decks that
-   reached a strong pattern there stopped with 'timestep too small' at a
-   post-amplifier cascode or a TIA device (13.39 µs and 12.63 µs). Not
-   mended in this release: a current-source tail needs more than the
-   0.2 V that the core's output level leaves, so the post-amplifier's input
-   level and tail are to be redesigned together with the limiting
-   amplifier's input range.
+   With the limiting amplifier following the data, every receiver deck that
+   reached a 0 to 100 µA pattern stopped with 'timestep too small' within
+   0.25 µs, at a post-amplifier cascode, a TIA device or the limiting
+   amplifier's bias diode (four runs at tt, commits 8184aa0 to d68defb,
+   ``signoff sim tb/receiver.toml ... --corner tt``); those runs are void. The
+   completed deck from dark of commit d68defb shows the cause in part: the
+   common mode of OUTP and OUTN is 2.006 V dark and 2.034 V at 10 µA, and it
+   rises past 2.08 V within 0.3 µs of a 100 µA step, because both TIA
+   outputs fall with the photocurrent and the post-amplifier's resistor
+   tail, which sits at about 0.2 V, loses most of its current; the same run
+   reports 0.68 V forward across an npn13G2 base-collector junction, which
+   the limiting amplifier's first pair (collectors one Vbe under VCC_LA)
+   reaches as its inputs rise. More decoupling on the amplifier's bias line
+   (4 pF) and fifty Newton iterations a point did not mend it. Not mended in
+   this release: a current-source tail needs more than the 0.2 V that the
+   core's output level leaves, so the post-amplifier's input level and tail
+   are to be redesigned together with the limiting amplifier's input range.
 
 Hold ratio masking a fault
    In the clean-clone CI of commit 65bb977 the fault offset_loop_sign was
@@ -410,7 +412,9 @@ Receiver decks over their time budget
    amplifier's 50 ps edges, driven by every disturbance at OUTP − OUTN in
    the dark, and the detector's 76 self-heating npn13G2 set the step and
    the cost. The decks therefore run outside CI (``make receiver``), and
-   the item stands in ``signoff/pending``.
+   the item stands in ``signoff/pending``. With the limiting amplifier
+   following the data, the deck from dark of commit d68defb took 44 minutes
+   at tt with two other decks sharing the machine.
 
 Whole circuit
 -------------
@@ -918,7 +922,8 @@ Fast gear dither while centred
    cycles and centring within 1.54 mV.
 
 Fast gear hunting under steady light
-   In the receiver deck from dark (commit 66912e1's logic, tt) the loop under
+   In the receiver deck from dark of commit e26b274 (``signoff sim
+   tb/receiver.toml receiver_dark ... --corner tt``) the loop under
    10 µA of steady light hunted between dc_code 84 and 92, +1.98 and
    −1.48 mV at OUTP − OUTN, about every 1.6 µs: a residual of a few codes is
    well above the decision noise, so 32 decisions in a row agree, and with
