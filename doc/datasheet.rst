@@ -49,7 +49,7 @@ dc_dac        10-bit binary sg13_hv pmos DAC into REP_IN                ``spice/
 level_shifter VDDD to VCC shifter of both DACs                          ``spice/level_shifter.spice``
 cal_filter    10 kΩ and 1 pF low-pass, each side                        ``spice/cal_filter.spice``
 comparator    StrongARM latch with level shifters                       ``spice/comparator.spice``
-limiting_amp  four cascoded npn13G2 CML stages, integrating offset loop ``spice/limiting_amp.spice``
+limiting_amp  four npn13G2 CML stages (three cascoded), offset loop     ``spice/limiting_amp.spice``
 los_detector  AC-coupled mean rectifier, replica reference, hysteresis  ``spice/los_detector.spice``
 trim_sar      search with a majority of 7 on every bit                  ``rtl/trim_sar.sv``
 dc_track      DC tracking loop with a slow and a fast gear              ``rtl/dc_track.sv``

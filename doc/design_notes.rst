@@ -124,11 +124,12 @@ Kickback figure mixed with gain and offset
 Limiting amplifier
 ------------------
 
-The limiting amplifier (``spice/limiting_amp.spice``) has four cascoded
-npn13G2 pairs of about 12.8 dB each, with an emitter follower between
-stages. The first pair takes the post-amplifier outputs directly, because
-their common mode (1.8 to 2.1 V) leaves no room for a follower and a tail
-below it. The offset loop takes OUTP and OUTN through 1.4 MΩ of rppd a side
+The limiting amplifier (``spice/limiting_amp.spice``) has four npn13G2
+pairs of about 12.8 dB each, with an emitter follower between stages. The
+first pair takes the post-amplifier outputs directly, because their common
+mode (1.8 to 2.1 V dark, more under light) leaves no room for a follower
+and a tail below it, and its collectors sit on the loads. The three pairs
+behind followers are cascoded. The offset loop takes OUTP and OUTN through 1.4 MΩ of rppd a side
 into a Miller integrator, an sg13_hv_nmos pair with 60 kΩ loads and 30 pF
 of cap_cmim from each drain back to its gate. Its gain of about 13 sits
 ahead of a second sg13_hv_nmos pair, which steers up to 0.4 mA between the
@@ -364,24 +365,57 @@ Limiting amplifier pinned in the receiver
    ``tb/cosim.sp`` holds LA_HOLD high for the first 5 ns, inside the reset
    that every deck starts with, as the logic in reset does.
 
-Output common mode under light
+Strong patterns stopped the receiver decks
    With the limiting amplifier following the data, every receiver deck that
    reached a 0 to 100 µA pattern stopped with 'timestep too small' within
    0.25 µs, at a post-amplifier cascode, a TIA device or the limiting
    amplifier's bias diode (four runs at tt, commits 8184aa0 to d68defb,
-   ``signoff sim tb/receiver.toml ... --corner tt``); those runs are void. The
-   completed deck from dark of commit d68defb shows the cause in part: the
-   common mode of OUTP and OUTN is 2.006 V dark and 2.034 V at 10 µA, and it
-   rises past 2.08 V within 0.3 µs of a 100 µA step, because both TIA
-   outputs fall with the photocurrent and the post-amplifier's resistor
-   tail, which sits at about 0.2 V, loses most of its current; the same run
-   reports 0.68 V forward across an npn13G2 base-collector junction, which
-   the limiting amplifier's first pair (collectors one Vbe under VCC_LA)
-   reaches as its inputs rise. More decoupling on the amplifier's bias line
-   (4 pF) and fifty Newton iterations a point did not mend it. Not mended in
-   this release: a current-source tail needs more than the 0.2 V that the
-   core's output level leaves, so the post-amplifier's input level and tail
-   are to be redesigned together with the limiting amplifier's input range.
+   ``signoff sim tb/receiver.toml ... --corner tt``); those runs are void.
+   More decoupling on the amplifier's bias line (4 pF) and fifty Newton
+   iterations a point did not mend it. Short exploratory decks, not kept in
+   the repository, found the cause: the receiver at tt with fixed codes
+   (trim 31), 50 µA of steady light cancelled by an ideal current at REP_IN
+   and a 0 to 100 µA PRBS-7 from 20 ns stopped between 31 and 41 ns, each
+   time 56 ps after an input edge, at the instant OUTP − OUTN crossed zero
+   and the limiting amplifier switched. It stopped the same way with a
+   0.1 ns maximum step, with trapezoidal integration, with ``rshunt``, with
+   the HBT self-heating off and without the amplifier's first cascodes, and
+   it stopped with a 0 to 20 µA pattern and with the bench's noise and no
+   pattern at all. With ``reltol=3e-4`` it stopped at 154 ns, and with
+   ``reltol=1e-4`` it ran its 1.2 µs to the end (120 s of one core). The
+   cause is Newton's loss of convergence at the switching instants at the
+   default tolerance, not the circuit. Fix: the receiver decks run with
+   ``reltol=1e-4`` (``tb/receiver_bench.inc``), at two to five times the
+   cost a µs (55 s against 22 s for a steady microsecond without noise, and
+   278 s with the bench's noise).
+
+Limiting amplifier's first pair in saturation
+   The completed deck from dark of commit d68defb reported 0.68 V forward
+   across an npn13G2 base-collector junction. The amplifier's first pair had
+   its collectors on cascodes with their bases on VCC_LA, one Vbe under the
+   supply, while its inputs sit at the post-amplifier's output common mode
+   (2.007 V dark at tt). Its base-collector junction therefore sat at
+   0.34 V forward in the dark and 0.60 V with 100 µA of steady light, and
+   at 0.59 V dark at VCC 2.625 V with VCC_LA 2.375 V, slow and cold (the
+   operating point sweep below). Fix: the first
+   pair has its collectors on the loads and no cascode. In the exploratory
+   0 to 100 µA deck above its largest base-collector voltage fell from
+   0.61 V (read before the run with the cascodes stopped) to 0.12 V. The amplifier's rows stay met at tt, slow and fast
+   (``signoff sim signoff/frontend.toml limiting_amp --corner tt`` and
+   ``--corner slow,fast``: input 37.2, 41.1 and 32.3 fF, gain 50.6, 53.4 and
+   44.6 dB), and ``signoff sim signoff/crossings.toml limiting_amp -j 2``
+   reads la_vce 1.420 V (at most 1.5; 1.3665 V with the cascodes).
+
+Output common mode under light
+   Both TIA outputs fall with the photocurrent, and the post-amplifier's
+   resistor tail, which sits at about 0.2 V, loses current. An operating
+   point sweep at tt with the light cancelled at REP_IN (an exploratory
+   deck, not kept) gives an output common mode of 2.007 V dark, 2.034 V at
+   10 µA, 2.143 V at 50 µA and 2.269 V at 100 µA, with the tail at 0.181,
+   0.120 and 0.064 V and the transimpedance at 100 MHz falling from 71.3 to
+   69.6 and 66.4 dBΩ. A current-source tail needs more than the 0.2 V that
+   the core's output level leaves, so this is not mended. The limiting
+   amplifier's first pair, without cascodes, takes the higher common mode.
 
 Hold ratio masking a fault
    In the clean-clone CI of commit 65bb977 the fault offset_loop_sign was

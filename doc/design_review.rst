@@ -388,7 +388,9 @@ cases came out of both.
      - In a chain of pairs driven through followers, the off device of a
        limited stage sees two Vbe, over 1.5 V.
      - high
-     - Every pair of the limiting amplifier is cascoded.
+     - Every pair of the limiting amplifier behind a follower is cascoded.
+       The first pair, driven from the post-amplifier, has its collectors
+       on the loads, so it stays out of saturation under light.
      - ``vce_max_v`` of the ``limiting_amp`` bench and row ``la_vce`` of
        ``signoff/crossings.toml`` with VCC and VCC_LA at opposite ends.
    * - R27

@@ -11,7 +11,7 @@ Cload_p la_outp 0 100f
 Cload_n la_outn 0 100f
 Rload la_outp la_outn 5k
 
-* Fifty Newton iterations a time point before the step is cut: with the default ten, strong
-* patterns stopped the receiver decks with 'timestep too small' once the limiting amplifier followed the
-* data.
-.option itl4=50
+* Fifty Newton iterations a time point and a relative tolerance of 1e-4. With the defaults, and
+* with a maximum step of 0.1 ns, strong patterns and the bench's noise stopped the receiver with
+* 'timestep too small' at the instant the limiting amplifier switched.
+.option itl4=50 reltol=1e-4

@@ -28,7 +28,6 @@
 + v(xrx.xla.xgain.f3p)={vcc_la-0.96} v(xrx.xla.xgain.f3n)={vcc_la-0.96}
 + v(xrx.xla.xgain.e1)={vdd-1.35} v(xrx.xla.xgain.e2)=0.7 v(xrx.xla.xgain.e3)=0.7
 + v(xrx.xla.xgain.e4)=0.7 v(xrx.xla.xgain.vcas)={vcc_la-0.29} v(xrx.xla.xgain.tc)={vcc_la-1.58}
-+ v(xrx.xla.xgain.c1p)={vcc_la-0.83} v(xrx.xla.xgain.c1n)={vcc_la-0.83}
 + v(xrx.xla.xgain.c2p)={vcc_la-1.12} v(xrx.xla.xgain.c2n)={vcc_la-1.12}
 + v(xrx.xla.xgain.c3p)={vcc_la-1.12} v(xrx.xla.xgain.c3n)={vcc_la-1.12}
 + v(xrx.xla.xgain.c4p)={vcc_la-1.11} v(xrx.xla.xgain.c4n)={vcc_la-1.11}

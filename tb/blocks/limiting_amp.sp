@@ -100,7 +100,7 @@ rloop loop_outp loop_outn 5k
 + v(xdut.xgain.s2p)={vcc_la-0.15} v(xdut.xgain.s2n)={vcc_la-0.15} v(xdut.xgain.f2p)={vcc_la-0.96} v(xdut.xgain.f2n)={vcc_la-0.96}
 + v(xdut.xgain.s3p)={vcc_la-0.15} v(xdut.xgain.s3n)={vcc_la-0.15} v(xdut.xgain.f3p)={vcc_la-0.96} v(xdut.xgain.f3n)={vcc_la-0.96}
 + v(xdut.xgain.e1)={vdd-1.35} v(xdut.xgain.e2)=0.7 v(xdut.xgain.e3)=0.7 v(xdut.xgain.e4)=0.7 v(xdut.xgain.vcas)={vcc_la-0.29}
-+ v(xdut.xgain.tc)={vcc_la-1.58} v(xdut.xgain.c1p)={vcc_la-0.83} v(xdut.xgain.c1n)={vcc_la-0.83}
++ v(xdut.xgain.tc)={vcc_la-1.58}
 + v(xdut.xgain.c2p)={vcc_la-1.12} v(xdut.xgain.c2n)={vcc_la-1.12} v(xdut.xgain.c3p)={vcc_la-1.12} v(xdut.xgain.c3n)={vcc_la-1.12}
 + v(xdut.xgain.c4p)={vcc_la-1.11} v(xdut.xgain.c4n)={vcc_la-1.11}
 + v(xdut.xintegrator.xp)={vcc_la-0.18} v(xdut.xintegrator.xn)={vcc_la-0.18} v(xdut.xintegrator.xpa)={vcc_la-0.18} v(xdut.xintegrator.xna)={vcc_la-0.18}
@@ -111,7 +111,7 @@ rloop loop_outp loop_outn 5k
 + v(xloop_gain.s2p)={vcc_la-0.15} v(xloop_gain.s2n)={vcc_la-0.15} v(xloop_gain.f2p)={vcc_la-0.96} v(xloop_gain.f2n)={vcc_la-0.96}
 + v(xloop_gain.s3p)={vcc_la-0.15} v(xloop_gain.s3n)={vcc_la-0.15} v(xloop_gain.f3p)={vcc_la-0.96} v(xloop_gain.f3n)={vcc_la-0.96}
 + v(xloop_gain.e1)={vdd-1.35} v(xloop_gain.e2)=0.7 v(xloop_gain.e3)=0.7 v(xloop_gain.e4)=0.7 v(xloop_gain.vcas)={vcc_la-0.29}
-+ v(xloop_gain.tc)={vcc_la-1.58} v(xloop_gain.c1p)={vcc_la-0.83} v(xloop_gain.c1n)={vcc_la-0.83}
++ v(xloop_gain.tc)={vcc_la-1.58}
 + v(xloop_gain.c2p)={vcc_la-1.12} v(xloop_gain.c2n)={vcc_la-1.12} v(xloop_gain.c3p)={vcc_la-1.12} v(xloop_gain.c3n)={vcc_la-1.12}
 + v(xloop_gain.c4p)={vcc_la-1.11} v(xloop_gain.c4n)={vcc_la-1.11}
 + v(xloop_integrator.xp)={vcc_la-0.18} v(xloop_integrator.xn)={vcc_la-0.18} v(xloop_integrator.xpa)={vcc_la-0.18} v(xloop_integrator.xna)={vcc_la-0.18}
@@ -151,8 +151,8 @@ dc vstep_p 0 -0.2 -0.02
 set la_dc_plots = ( $la_dc_plots $curplot )
 set la_collectors = ( ib_la xdut.xgain.cas_sink )
 set la_emitters = ( xdut.xgain.bias_e xdut.xgain.cas_e )
-set la_collectors = ( $la_collectors xdut.xgain.c1n xdut.xgain.c1p xdut.xgain.s1n xdut.xgain.s1p )
-set la_emitters = ( $la_emitters xdut.xgain.e1 xdut.xgain.e1 xdut.xgain.c1n xdut.xgain.c1p )
+set la_collectors = ( $la_collectors xdut.xgain.s1n xdut.xgain.s1p )
+set la_emitters = ( $la_emitters xdut.xgain.e1 xdut.xgain.e1 )
 set la_collectors = ( $la_collectors xdut.xgain.e1 xdut.xgain.tc )
 set la_emitters = ( $la_emitters xdut.xgain.t1 xdut.xgain.tct )
 set la_collectors = ( $la_collectors xdut.xgain.c2n xdut.xgain.c2p xdut.xgain.s2n xdut.xgain.s2p xdut.xgain.e2 )
