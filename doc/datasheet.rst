@@ -327,33 +327,36 @@ negative limit for longer than any deck.
 Limiting amplifier
 ------------------
 
-Four cascoded npn13G2 pairs of about 12.8 dB each, with emitter followers
-between them, take OUTP and OUTN directly. An integrating offset loop from
-the output back to the first stage's loads holds the output centred. LA_HOLD
+Four npn13G2 pairs of about 12.8 dB each, with emitter followers between
+them, take OUTP and OUTN directly. The first pair has its collectors on its
+loads, so that it stays out of saturation as the input common mode rises
+under light, and the three behind followers are cascoded. An integrating
+offset loop from the output back to the first stage's loads holds the output
+centred. LA_HOLD
 (high from the logic in reset, in the search and while the DC loop's fast
 gear steps its code by more than one) ties the two sides of the integrator's
 input together, so the correction is kept while the front end's output is
 off centre by design; the first of the two shunts loads the output with about
 40 kΩ while it holds. The figures come from the block bench ``limiting_amp``
 (``signoff sim signoff/frontend.toml limiting_amp --corner tt`` and
-``--corner slow,fast``, commit e26b274), on schematics, loaded with 100 fF a
+``--corner slow,fast``, commit b4c4966), on schematics, loaded with 100 fF a
 side and 5 kΩ between.
 
 ====================================  ========  =======  =======  =======
 Parameter                             Limit     tt       slow     fast
 ====================================  ========  =======  =======  =======
-gain at 100 MHz, dB                   ≥ 40      50.7     53.5     44.6
-−3 dB bandwidth, MHz                  ≥ 1500    3347     3104     3583
-output swing, mV peak-to-peak         ≥ 400     638      667      597
-20 to 80% edge, ps                    ≤ 200     50.4     52.9     53.2
-offset loop corner, kHz               ≤ 500     185      202      121
-offset loop phase margin, degrees     ≥ 45      81.3     78.8     85.0
-output offset, 5 samples, mV          ≤ 20      6.40     5.89     7.48
-correction's rate under HOLD, ratio   ≤ 0.01    0.00017  0.00006  0.00023
-input capacitance a side, fF          ≤ 100     27.3     29.2     25.4
-input resistance between, kΩ                    141      99       201
+gain at 100 MHz, dB                   ≥ 40      50.7     53.4     44.6
+−3 dB bandwidth, MHz                  ≥ 1500    3320     3072     3560
+output swing, mV peak-to-peak         ≥ 400     638      668      597
+20 to 80% edge, ps                    ≤ 200     50.2     52.7     53.1
+offset loop corner, kHz               ≤ 500     195      214      128
+offset loop phase margin, degrees     ≥ 45      81.2     78.7     85.0
+output offset, 5 samples, mV          ≤ 20      5.84     5.36     6.97
+correction's rate under HOLD, ratio   ≤ 0.01    0.00019  0.00007  0.00023
+input capacitance a side, fF          ≤ 100     37.2     41.1     32.3
+input resistance between, kΩ                    134      94       193
 power from VCC_LA, mW                 ≤ 20      12.6     11.7     13.5
-largest Vce, V                        ≤ 1.5     1.23     1.16     1.42
+largest Vce, V                        ≤ 1.5     1.23     1.25     1.42
 ====================================  ========  =======  =======  =======
 
 The output offset is the largest of five mismatch samples, each taken at the
@@ -362,8 +365,8 @@ the integrator's outputs over the first microsecond after the same step, with
 HOLD high from the start, against the running loop's (7.2 mV/µs at tt). In
 one mismatch sample in five at tt and at slow the loop measure prints no
 phase margin, which the row, judged without mismatch, does not see. With VCC
-and VCC_LA at opposite ends of their range the largest Vce is 1.367 V
-(``signoff sim signoff/crossings.toml limiting_amp -j 2``, commit e26b274).
+and VCC_LA at opposite ends of their range the largest Vce is 1.420 V
+(``signoff sim signoff/crossings.toml limiting_amp -j 2``, commit b4c4966).
 The amplifier's own input noise is not simulated. A hand estimate gives about
 0.17 mV rms at its input, against the front end's 0.75 mV at OUTP − OUTN.
 
