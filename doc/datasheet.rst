@@ -292,8 +292,8 @@ so the centring under light is judged against the trimmed dark level.
 
 The receiver decks are run outside CI, at tt only, by ``make receiver``
 (``signoff sim tb/receiver.toml receiver_dark receiver_light receiver_los
---corner tt``), because each takes 44 to 53 minutes of one core with three
-runs sharing the machine. In the runs of commit d68defb the deck from dark
+--corner tt``), because the three together take about two hours at tt
+(commit b4c4966). In the runs of commit d68defb the deck from dark
 completed and met every one of its checks, with the centring taken against
 the trimmed dark level (+1.37 mV at OUTP − OUTN) and the bits judged about
 zero at LA_OUTP − LA_OUTN:
@@ -306,14 +306,17 @@ Light (average photocurrent)     Pattern          Acquisition  Centring     Eye 
 
 Both calibrations ended at code 31 in 79 cycles, LOS was asserted in the dark
 after each, and the limiting amplifier and detector took 16.20 mW from VCC_LA
-(limit 25 mW) beside the front end's 33.58 mW. At commit b4c4966, with the receiver decks at a relative
-tolerance of 1e-4, all three decks ran to the end (122 minutes of wall time
-together at tt): every deck read 0 bit errors about zero and 0 LOS errors,
-with eyes of 316.0 mV under light, acquisition within 6.90 µs, but a
-centring of 21.18 mV in the light deck and 17.66 mV in the LOS deck, since
-the loop settles on the median of the filtered 0 to 100 µA pattern.
-Those runs are not yet made at slow or fast. These
-rows stand in the open items.
+(limit 25 mW) beside the front end's 33.58 mW.
+
+At commit b4c4966, with the receiver decks at a relative tolerance of 1e-4,
+all three decks ran to the end (122 minutes of wall time together at tt):
+every deck read 0 bit errors about zero and 0 LOS errors, with eyes of
+316.0 mV under light and acquisition within 6.90 µs, but a centring of
+21.18 mV in the light deck and 17.66 mV in the LOS deck, since the loop
+settles on the median of the filtered 0 to 100 µA pattern. The detector's
+input pair reaches 0.75 V of forward base-collector bias in those decks.
+The decks are not yet run at slow or fast, and these rows stand in the open
+items.
 
 The limiting amplifier's offset loop is held (LA_HOLD) in reset, in the
 search and while the DC loop's fast gear steps its code by more than one;

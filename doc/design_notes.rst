@@ -390,21 +390,28 @@ Strong patterns stopped the receiver decks
    278 s with the bench's noise).
 
 Limiting amplifier's first pair in saturation
-   The completed deck from dark of commit d68defb reported 0.68 V forward
-   across an npn13G2 base-collector junction. The amplifier's first pair had
-   its collectors on cascodes with their bases on VCC_LA, one Vbe under the
-   supply, while its inputs sit at the post-amplifier's output common mode
-   (2.007 V dark at tt). Its base-collector junction therefore sat at
-   0.34 V forward in the dark and 0.60 V with 100 µA of steady light, and
-   at 0.59 V dark at VCC 2.625 V with VCC_LA 2.375 V, slow and cold (the
-   operating point sweep below). Fix: the first
-   pair has its collectors on the loads and no cascode. In the exploratory
-   0 to 100 µA deck above its largest base-collector voltage fell from
-   0.61 V (read before the run with the cascodes stopped) to 0.12 V. The amplifier's rows stay met at tt, slow and fast
+   The amplifier's first pair had its collectors on cascodes with their
+   bases on VCC_LA, one Vbe under the supply, while its inputs sit at the
+   post-amplifier's output common mode (2.007 V dark at tt). Its
+   base-collector junction therefore sat at 0.34 V forward in the dark and
+   0.60 V with 100 µA of steady light, and at 0.59 V dark at VCC 2.625 V
+   with VCC_LA 2.375 V, slow and cold (the operating point sweep below).
+   Fix: the first pair has its collectors on the loads and no cascode. In
+   the exploratory 0 to 100 µA deck above its largest base-collector
+   voltage fell from 0.61 V (read before the run with the cascodes
+   stopped) to 0.12 V. The amplifier's rows stay met at tt, slow and fast
    (``signoff sim signoff/frontend.toml limiting_amp --corner tt`` and
    ``--corner slow,fast``: input 37.2, 41.1 and 32.3 fF, gain 50.6, 53.4 and
    44.6 dB), and ``signoff sim signoff/crossings.toml limiting_amp -j 2``
    reads la_vce 1.420 V (at most 1.5; 1.3665 V with the cascodes).
+
+Detector input pair in forward bias (open)
+   The 0.68 V forward base-collector voltage that the deck from dark of
+   commit d68defb reported is not the limiting amplifier's. The per-device
+   lines of the receiver decks of commit b4c4966 put the largest at the
+   detector's input pair, whose cascode bases sit on VCC_LA: 0.680 V
+   (``xrx.xlos.xqinp``, dark deck), 0.747 V (``xqinn``, light deck) and
+   0.713 V (``xqinp``, LOS deck). Not mended in this release.
 
 Output common mode under light
    Both TIA outputs fall with the photocurrent, and the post-amplifier's
@@ -448,7 +455,10 @@ Receiver decks over their time budget
    the cost. The decks therefore run outside CI (``make receiver``), and
    the item stands in ``signoff/pending``. With the limiting amplifier
    following the data, the deck from dark of commit d68defb took 44 minutes
-   at tt with two other decks sharing the machine.
+   at tt with two other decks sharing the machine. At ``reltol=1e-4`` the
+   three decks of commit b4c4966 took 122 minutes of wall time and 260
+   minutes of CPU together at tt (``signoff sim tb/receiver.toml
+   receiver_dark receiver_light receiver_los --corner tt -j 3``).
 
 Whole circuit
 -------------

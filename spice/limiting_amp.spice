@@ -27,7 +27,7 @@ xccas vcas vcc_la cap_cmim w=26u l=26u  ; 1 pF holds vcas to VCC_LA for the casc
 * The input common mode (1.8 to 2.1 V dark, up to 2.4 V under 100 uA of light) leaves no room
 * for a follower and a tail, so the pair takes it directly. Its collectors sit on the loads, with
 * no cascode, because a cascode on VCC_LA held them one Vbe under the supply and the pair went
-* into forward base-collector bias (0.68 V) under light.
+* into forward base-collector bias (0.34 V dark, 0.60 V under 100 uA).
 xq1a s1n inp e1 gnd npn13G2 Nx=2  ; 0.4 mA a side, Nx=2 halves the emitter resistance that cuts gm
 xq1b s1p inn e1 gnd npn13G2 Nx=2
 xr1a vcc_la s1n gnd rppd w=2u l=2.82u  ; 400 Ohm, 12.8 dB at 0.8 mA

@@ -106,7 +106,7 @@ with it.
 | `make unit` | the set-up, the build, the core's extraction (`signoff extract`, whose net names the benches use) and the unit tests |
 | `make logic` | the front-end logic's own testbenches (the search, and the search with the tracking loop under light) and their reset tests in Icarus, compiled from `rtl/`, printing `failures`, `unknown_outputs` and the reported `tracking_code_steps` (logs in `build/logic`) |
 | `make gds` | draws the TIA core into `build/gds/tia_core.gds` (part of `make`); `make plot` also redraws `doc/tia_core_layout.png` |
-| `make receiver` | the three receiver decks (from dark, under light, and loss of signal) at tt, outside CI (`tb/receiver.toml`, 44 to 53 minutes a deck at tt, run in parallel), judging every bit about zero at LA_OUTP − LA_OUTN, the centring under light and the acquisition |
+| `make receiver` | the three receiver decks (from dark, under light, and loss of signal) at tt, outside CI (`tb/receiver.toml`, about two hours for the three in parallel at tt, commit b4c4966), judging every bit about zero at LA_OUTP − LA_OUTN, the centring under light and the acquisition |
 | `make robustness` | the convergence sweep, outside CI: cal (ten samples) and frontend at tt, slow, fast and two crossings, listing the runs that the simulator voided (about 45 minutes on the extracted core with `python3 tb/robustness.py -j 6`, the run recorded in `doc/design_notes.rst`) |
 | `make flow` | runs the front-end logic through the stock OpenROAD flow in `build/flow` at the slow and fast corners with a 5% derate, and prints the worst setup and hold slack and the routing violations (about 190 s with `NUM_CORES=1`); `make test` runs the same script as the `flow` bench of `signoff/frontend.toml` |
 | `make noise-spectrum` | runs the `model` bench at tt and copies its spectrum (the transistors' input-noise density beside the model's terms) to `build/model/noise_spectrum.csv` |
