@@ -342,8 +342,9 @@ cases came out of both.
        amplifier's output.
      - The receiver decks ``tb/receiver_dark.sp``,
        ``tb/receiver_light.sp`` and ``tb/receiver_los.sp``, run outside CI
-       (``make receiver``, at tt; the deck from dark meets its rows, the
-       other two stop on a 0 to 100 µA pattern, and they stand in
+       (``make receiver``, at tt; at commit b4c4966 all three run to the end
+       with 0 bit errors, the deck from dark meets its rows, the other two
+       miss their centring under 0 to 100 µA, and they stand in
        ``signoff/pending``), and the rows ``dc_dac_range``, ``dc_dac_step``,
        ``dc_dac_monotonic`` and ``dc_dac_capacitance`` in CI.
    * - R22
