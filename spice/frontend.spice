@@ -1,5 +1,5 @@
 * Front end top level
-.subckt frontend in vpd outp outn clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 vcc vddd gnd
+.subckt frontend in vpd outp outn clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 track vcc vddd gnd
 + ib_cas ib_dac ib_dc
 
 * TIA core with both loops closed
@@ -15,7 +15,7 @@ Xdac d0 d1 d2 d3 d4 d5 outp outn vcc vddd gnd ib_dac trim_dac
 Xdc r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 rep_in vcc vddd gnd ib_dc dc_dac
 
 * offset sense
-Xfilter outp outn sense_p sense_n gnd cal_filter
+Xfilter outp outn sense_p sense_n track gnd cal_filter
 Xcomparator sense_p sense_n clk cmp vcc vddd gnd comparator
 
 * wire estimates between blocks

@@ -1,9 +1,9 @@
 * Receiver top level
-.subckt receiver in vpd la_outp la_outn los clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9
+.subckt receiver in vpd la_outp la_outn los clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 track
 + la_hold vcc vcc_la vddd gnd ib_cas ib_dac ib_dc ib_la ib_los
 
 * front end with its trim and DC loop
-Xfe in vpd outp outn clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 vcc vddd gnd
+Xfe in vpd outp outn clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 track vcc vddd gnd
 + ib_cas ib_dac ib_dc frontend
 
 * limiting amplifier and loss-of-signal detector on their own supply

@@ -8,7 +8,7 @@ Front end small-signal response
 * photocurrent, dark, with the AC drive
 Iphoto vcc pd_inner dc 0 ac 1
 
-Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 vcc vddd 0
+Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 track vcc vddd 0
 + ib_cas ib_dac ib_dc frontend
 
 .control

@@ -22,7 +22,7 @@ Iplus_out outn 0 pwl(0 0 {t_reset_plus} 0 {t_reset_plus + 1n} {inject} {t_reset_
 Iminus_in vcc outn pwl(0 0 {t_reset_minus} 0 {t_reset_minus + 1n} {inject})
 Iminus_out outp 0 pwl(0 0 {t_reset_minus} 0 {t_reset_minus + 1n} {inject})
 
-Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 vcc vddd 0
+Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 track vcc vddd 0
 + ib_cas ib_dac ib_dc frontend
 
 .save v(vddd) v(rst_n) v(done) v(clk) v(outp) v(outn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)

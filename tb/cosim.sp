@@ -37,6 +37,9 @@ Xbuffer_r7 r7 e7 vddd 0 sg13g2_buf_1
 Xbuffer_r8 r8 e8 vddd 0 sg13g2_buf_1
 Xbuffer_r9 r9 e9 vddd 0 sg13g2_buf_1
 
+* DONE closes the filter's tracking switches
+Xbuffer_track track done vddd 0 sg13g2_buf_1
+
 * The bridges read 0 at the operating point, before the logic's first evaluation, so la_hold
 * would be low there while the logic in reset holds it high: the operating point would put the
 * limiting amplifier's offset integrator at the end of its swing. The bench therefore holds the

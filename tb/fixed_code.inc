@@ -34,3 +34,8 @@ Xbuffer_r6 r6 e6 vddd 0 sg13g2_buf_1
 Xbuffer_r7 r7 e7 vddd 0 sg13g2_buf_1
 Xbuffer_r8 r8 e8 vddd 0 sg13g2_buf_1
 Xbuffer_r9 r9 e9 vddd 0 sg13g2_buf_1
+
+* filter switches as after DONE
+.param track = 1
+Vtrack track_level 0 {vddd * track}
+Xbuffer_track track track_level vddd 0 sg13g2_buf_1

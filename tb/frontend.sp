@@ -21,7 +21,7 @@ Istep vcc pd_inner pwl(0 0 {t_step} 0 {t_step + 100p} 100u)
 .include $ROOT/tb/noise_sources.inc
 Xnoise vcc pd_inner xfe.sense_p xfe.sense_n bench_noise
 
-Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 vcc vddd 0
+Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 track vcc vddd 0
 + ib_cas ib_dac ib_dc frontend
 
 

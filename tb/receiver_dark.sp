@@ -47,7 +47,7 @@ Istep vcc pd_inner pwl(0 0 {t_step} 0 {t_step + 100p} 100u)
 
 Xnoise vcc pd_inner xrx.xfe.sense_p xrx.xfe.sense_n bench_noise
 
-Xrx in vcc la_outp la_outn los clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9
+Xrx in vcc la_outp la_outn los clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 track
 + la_hold vcc vcc_la vddd 0 ib_cas ib_dac ib_dc ib_la ib_los receiver
 
 .control

@@ -52,6 +52,7 @@ Xbuffer_r6 r6 0 vddd 0 sg13g2_buf_1
 Xbuffer_r7 r7 0 vddd 0 sg13g2_buf_1
 Xbuffer_r8 r8 0 vddd 0 sg13g2_buf_1
 Xbuffer_r9 r9 0 vddd 0 sg13g2_buf_1
+Xbuffer_track track 0 vddd 0 sg13g2_buf_1
 
 * level shifters of the two DACs at their reset states: the DC code at 0, the trim code at 32
 * Each is a latch, and with sixteen of them the operating point at slow and 0 C failed gmin
@@ -60,7 +61,7 @@ Xbuffer_r9 r9 0 vddd 0 sg13g2_buf_1
 + v(xfe.xdc.gp5)=0 v(xfe.xdc.gn5)={vdd} v(xfe.xdc.gp6)=0 v(xfe.xdc.gn6)={vdd} v(xfe.xdc.gp7)=0 v(xfe.xdc.gn7)={vdd} v(xfe.xdc.gp8)=0 v(xfe.xdc.gn8)={vdd} v(xfe.xdc.gp9)=0 v(xfe.xdc.gn9)={vdd}
 + v(xfe.xdac.gp0)=0 v(xfe.xdac.gn0)={vdd} v(xfe.xdac.gp1)=0 v(xfe.xdac.gn1)={vdd} v(xfe.xdac.gp2)=0 v(xfe.xdac.gn2)={vdd} v(xfe.xdac.gp3)=0 v(xfe.xdac.gn3)={vdd} v(xfe.xdac.gp4)=0 v(xfe.xdac.gn4)={vdd} v(xfe.xdac.gp5)={vdd} v(xfe.xdac.gn5)=0
 
-Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 vcc vddd 0
+Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 track vcc vddd 0
 + ib_cas ib_dac ib_dc frontend
 
 .control

@@ -17,7 +17,7 @@ Xcore sig_in sig_fb rep_in rep_fb vcc tia_out rep_out vcas vcc 0 ib_cas tia_core
 Xpost rep_out tia_out outp outn vcas vcc 0 postamp
 Xdac d0 d1 d2 d3 d4 d5 outp outn vcc vddd 0 ib_dac trim_dac
 Xdc r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 rep_in vcc vddd 0 ib_dc dc_dac
-Xfilter outp outn sense_p sense_n 0 cal_filter
+Xfilter outp outn sense_p sense_n 0 0 cal_filter
 Xcomparator sense_p sense_n clk cmp vcc vddd 0 comparator
 Cw_sense_p sense_p 0 6f
 Cw_sense_n sense_n 0 6f

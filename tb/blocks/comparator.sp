@@ -30,7 +30,7 @@ RSOURCEP source_p input_p 150
 RSOURCEN source_n input_n 150
 
 * device under test
-XFILTER input_p input_n filter_p filter_n 0 cal_filter
+XFILTER input_p input_n filter_p filter_n 0 0 cal_filter
 XCMP filter_p filter_n clk cmp vcc vddd 0 comparator
 
 * logic input load

@@ -17,7 +17,7 @@ Rsource_p source_p input_p 150
 Rsource_n source_n input_n 150
 
 * device under test
-Xfilter input_p input_n filter_p filter_n 0 cal_filter
+Xfilter input_p input_n filter_p filter_n 0 0 cal_filter
 Xcmp filter_p filter_n clk cmp vcc vddd 0 comparator
 
 * logic input load
