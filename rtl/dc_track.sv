@@ -4,9 +4,11 @@
 module dc_track #(
     parameter int SLOW_LIMIT = 64,
     parameter int HOLD_CYCLES = 64,
-    parameter int FAST_ENTRY = 32,
-    parameter int FAST_DWELL = 8,
-    parameter int FAST_DOUBLINGS = 4
+    parameter int FAST_ENTRY = 16,
+    parameter int FAST_DWELL = 16,
+    parameter int FAST_PACE = 4,
+    parameter int FAST_DOUBLINGS = 4,
+    parameter int TAKE_BACK = 3
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -30,6 +32,10 @@ module dc_track #(
     logic        fast;
     logic [2:0]  doublings;
     logic [4:0]  fast_step;
+    logic [4:0]  last_step;
+    logic        taking_back;
+    logic        pacing;
+    logic [6:0]  step;
     logic [10:0] raised;
     logic [10:0] lowered;
     logic [9:0]  next_code;
@@ -52,10 +58,26 @@ module dc_track #(
         fast_step = 5'd1 << doublings;
     end
 
+    // Take back the overshoot when the fast gear ends
+    // The loop's delay, one cycle of comparator latency and about 2.4 cycles of filter lag
+    // after DONE, lets the fast gear run about three of its last steps past the threshold.
+    assign taking_back = !fast && last_step > 5'd1;
+
+    // Pace the single steps to the loop's delay, so that a residual of a few codes is crossed
+    // without hunting.
+    assign pacing = fast && fast_step == 5'd1 && RUN_BITS'(run_next - RUN_BITS'(FAST_ENTRY)) % RUN_BITS'(FAST_PACE) != '0;
+
+    always_comb begin
+        if (pacing)           step = 7'd0;
+        else if (fast)        step = 7'(fast_step);
+        else if (taking_back) step = 7'(TAKE_BACK) * 7'(last_step);
+        else                  step = 7'd1;
+    end
+
     // Clamp at the floor and the ceiling, never wrapping
     always_comb begin
-        raised  = 11'(dc_code) + 11'(fast ? fast_step : 5'd1);
-        lowered = 11'(dc_code) - 11'(fast ? fast_step : 5'd1);
+        raised  = 11'(dc_code) + 11'(step);
+        lowered = 11'(dc_code) - 11'(step);
         // An underflow wraps lowered above CODE_MAX, which reads as the floor.
         next_code = cmp ? (raised > 11'(CODE_MAX) ? 10'(CODE_MAX) : 10'(raised))
                         : (lowered > 11'(CODE_MAX) ? 10'd0 : 10'(lowered));
@@ -76,6 +98,7 @@ module dc_track #(
             hold     <= '0;
             last_up  <= 1'b0;
             stepped  <= 1'b0;
+            last_step <= '0;
             dc_code  <= '0;
             acquiring <= 1'b0;
         end else if (!enable) begin
@@ -85,16 +108,19 @@ module dc_track #(
             hold     <= '0;
             last_up  <= 1'b0;
             stepped  <= 1'b0;
+            last_step <= '0;
             dc_code  <= '0;
             acquiring <= 1'b0;
         end else begin
             run      <= run_next;
             previous <= cmp;
-            // Acquiring while the fast gear moves the code by more than one; its single steps near
-            // the centre and a rest at the floor or the ceiling are not.
-            acquiring <= fast && fast_step > 5'd1 && next_code != dc_code;
+            // Acquiring while the code moves by more than one; single steps near the centre and a
+            // rest at the floor or the ceiling are not.
+            acquiring <= step > 7'd1 && next_code != dc_code;
+            // A step that ends at the floor or the ceiling overshoots nothing to take back.
+            last_step <= fast && next_code != '0 && next_code != 10'(CODE_MAX) ? fast_step : 5'd0;
 
-            if (fast) begin
+            if (fast || taking_back) begin
                 dc_code <= next_code;
                 total   <= '0;
                 hold    <= '0;

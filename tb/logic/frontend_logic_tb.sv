@@ -9,6 +9,7 @@ module frontend_logic_tb;
     // analog path
     localparam real TRIM_STEP_MV = 2.0;
     localparam real GAIN_MV_PER_UA = 3.4;
+    localparam real SQUARE_MV_PER_UA2 = -0.0088;
     localparam real DC_STEP_UA = 0.125;
     localparam real NOISE_UV = 180.0;
     localparam int COMPARATOR_SIGMA_UV = 1000;
@@ -19,6 +20,9 @@ module frontend_logic_tb;
     localparam int PATTERN_ONES = 64;
     localparam real HALF_BIT_NS = 0.4;
     localparam int HALF_BITS_PER_CYCLE = 125;
+
+    // filter capacitance after DONE against that of the search, 12 pF to 1.75 pF a side
+    localparam real TRACK_RATIO = 12.0 / 1.75;
 
     // sequence and judgement
     localparam int SEQUENCE_CYCLES = 79;
@@ -59,6 +63,8 @@ module frontend_logic_tb;
     bit  pattern_on = 1'b0;
     int  phase = 0;
     real filtered_mv = 0.0;
+    real held_mv = 0.0;
+    bit  tracking = 1'b0;
     bit  pattern[PATTERN_BITS];
 
     frontend_logic dut (
@@ -90,14 +96,24 @@ module frontend_logic_tb;
         return light_ua;
     endfunction
 
-    // Output without the pattern, at the codes on the pins now
+    // Output at a steady photocurrent, at the codes on the pins now
+    // The square term is the post-amplifier's compression under light. A 0 to 100 uA pattern
+    // averages 22 mV below steady light of its mean, against 18 mV in the receiver deck at tt.
     function automatic real level_mv(real current_ua);
+        real residual_ua = current_ua - DC_STEP_UA * real'(dc_code);
         return untrimmed_mv - TRIM_STEP_MV * (real'(code) - 32.0)
-               + (current_ua - DC_STEP_UA * real'(dc_code)) * GAIN_MV_PER_UA;
+               + residual_ua * GAIN_MV_PER_UA + residual_ua * residual_ua * SQUARE_MV_PER_UA2;
     endfunction
 
+    // Mean output over the pattern, or at the steady light
     function automatic real output_mean_mv();
-        return level_mv(mean_light_ua());
+        if (!pattern_on) return level_mv(light_ua);
+        return (PATTERN_ONES * level_mv(pattern_low_ua + pattern_swing_ua)
+                + (PATTERN_BITS - PATTERN_ONES) * level_mv(pattern_low_ua)) / PATTERN_BITS;
+    endfunction
+
+    function automatic real filter_tau_ns();
+        return tracking ? tau_ns * TRACK_RATIO : tau_ns;
     endfunction
 
     // Comparator through the filter
@@ -109,9 +125,19 @@ module frontend_logic_tb;
         real noise;
 
         // Test each vector alone: Icarus reads $isunknown of a concatenation as true here.
+        // Switch the tracking capacitors with DONE. They hold the level at which they were
+        // opened, and closing them shares charge with the filter node.
+        if (done === 1'b1 && !tracking) begin
+            filtered_mv = held_mv + (filtered_mv - held_mv) / TRACK_RATIO;
+            tracking = 1'b1;
+        end else if (done !== 1'b1 && tracking) begin
+            held_mv = filtered_mv;
+            tracking = 1'b0;
+        end
+
         if (!$isunknown(code) && !$isunknown(dc_code)) begin
             if (pattern_on) begin
-                decay = $exp(-HALF_BIT_NS / tau_ns);
+                decay = $exp(-HALF_BIT_NS / filter_tau_ns());
                 for (int i = 0; i < HALF_BITS_PER_CYCLE; i++) begin
                     target = level_mv(pattern_low_ua + (pattern[phase / 2] ? pattern_swing_ua : 0.0));
                     filtered_mv = target + (filtered_mv - target) * decay;
@@ -119,7 +145,7 @@ module frontend_logic_tb;
                 end
             end else begin
                 target = level_mv(light_ua);
-                filtered_mv = target + (filtered_mv - target) * $exp(-PERIOD_NS / tau_ns);
+                filtered_mv = target + (filtered_mv - target) * $exp(-PERIOD_NS / filter_tau_ns());
                 phase = (phase + HALF_BITS_PER_CYCLE) % (2 * PATTERN_BITS);
             end
         end
@@ -183,13 +209,17 @@ module frontend_logic_tb;
 
     // Release reset and run the search, with dc_code held at 0 until DONE
     task automatic search(string case_name);
-        real flip_point = 32.0 + (untrimmed_mv + mean_light_ua() * GAIN_MV_PER_UA - comparator_offset_mv) / TRIM_STEP_MV;
-        int low = expected_code(flip_point - MARGIN_CODES);
-        int high = expected_code(flip_point + MARGIN_CODES);
+        real flip_point;
+        int low;
+        int high;
         int cycles = 0;
         bit moved;
 
+        // Take the flip point at code 32 and dc_code 0, as reset leaves them
         assert_reset(case_name);
+        flip_point = 32.0 + (output_mean_mv() - comparator_offset_mv) / TRIM_STEP_MV;
+        low = expected_code(flip_point - MARGIN_CODES);
+        high = expected_code(flip_point + MARGIN_CODES);
         @(posedge clk);
         #(PERIOD_NS * 0.46);
         rst_n = 1'b1;
@@ -349,6 +379,22 @@ module frontend_logic_tb;
         $display("%s: %0d failures", case_name, failures - earlier_failures);
     endtask
 
+    // PRBS-7 straight from the dark
+    task automatic pattern_from_dark(real low_ua, real high_ua);
+        string case_name = $sformatf("PRBS-7 %0.0f to %0.0f uA from the dark, tau %0.1f ns", low_ua, high_ua, tau_ns);
+        int earlier_failures = failures;
+        real dark_mv;
+
+        start_dark(draw_uniform(-20.0, 20.0), case_name, dark_mv);
+        pattern_low_ua = low_ua;
+        pattern_swing_ua = high_ua - low_ua;
+        phase = $unsigned($random(seed)) % (2 * PATTERN_BITS);
+        pattern_on = 1'b1;
+        judge_light(dark_mv, 1'b1, case_name);
+        pattern_on = 1'b0;
+        $display("%s: %0d failures", case_name, failures - earlier_failures);
+    endtask
+
     // Dark with a negative residual: the search ends at code 0 below the threshold
     task automatic floor_case();
         string case_name = $sformatf("floor, tau %0.1f ns", tau_ns);
@@ -454,8 +500,8 @@ module frontend_logic_tb;
     endtask
 
     initial begin
-        real taus[2];
-        taus = '{17.5, 20.0};
+        real taus[3];
+        taus = '{15.0, 17.5, 20.0};
         $display("logic bench: frontend_logic against the analog path model under light, seed %0d", SEED);
         #5 rst_n = 1'b0;
         repeat (3) @(posedge clk);
@@ -466,6 +512,8 @@ module frontend_logic_tb;
             pattern_case(0.0, 20.0);
             pattern_case(80.0, 100.0);
             pattern_case(0.0, 100.0);
+            pattern_from_dark(80.0, 100.0);
+            pattern_from_dark(0.0, 100.0);
             floor_case();
             ceiling_case();
             reset_while_tracking();
