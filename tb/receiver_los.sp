@@ -10,15 +10,16 @@ Receiver loss of signal: 0 to 100 uA, dark, then 0 to 5 uA
 .include $ROOT/tb/noise_sources.inc
 .include npn_nodes.inc
 
-* schedule: one calibration and the dark level; steady 50 uA, then 0 to 100 uA until LOS
-* deasserts; dark until LOS asserts; then 0 to 5 uA until LOS deasserts, its last period judged
+* schedule: one calibration and the dark level; 0 to 100 uA until the loop has centred it and
+* LOS has deasserted; dark until LOS asserts; then 0 to 5 uA until LOS deasserts, its last period
+* judged
 .param t_dark_from = {t_check_1 - 0.5u}
 .param t_dark_to = {t_check_1}
 .param t_light_1 = {t_check_1}
-.param t_prbs_1 = {t_light_1 + 7u}
-.param t_dark_2 = {t_prbs_1 + 4 * 2 * t_period}
+.param t_prbs_1 = {t_light_1 + 30 * 2 * t_period}
+.param t_dark_2 = {t_prbs_1 + 2 * t_period}
 * The dark segment lasts 6 us, within the 10 us that LOS has to assert: the fast gear takes
-* about 4 us to bring dc_code down from the 0 to 100 uA pattern's 430 codes.
+* about 4.4 us to bring dc_code down from the 0 to 100 uA pattern's 355 codes.
 .param t_light_2 = {t_dark_2 + 6u}
 .param t_prbs_2 = {t_light_2 + 29 * 2 * t_period}
 .param t_stop = {t_prbs_2 + 2 * t_period + 10n}
@@ -42,15 +43,39 @@ Receiver loss of signal: 0 to 100 uA, dark, then 0 to 5 uA
 Vreset reset_source 0 pwl(0 0 {t_release_1} 0 {t_release_1 + 1n} {vddd})
 Rreset reset_source rst_n 50
 
-* photocurrent: steady 50 uA (the mean of 0 to 100 uA), four double periods of 0 to 100 uA,
-* dark, then thirty double periods of 0 to 5 uA
-.param mean_1 = {100u * 64 / 127}
-Isteady vcc pd_inner pwl(0 0 {t_light_1} 0 {t_light_1 + 100p} {mean_1}
-+ {t_prbs_1} {mean_1} {t_prbs_1 + 100p} 0)
-Xstrong_0 vcc pd_inner prbs7_current amplitude=100u start={t_prbs_1 + 0 * 2 * t_period}
-Xstrong_1 vcc pd_inner prbs7_current amplitude=100u start={t_prbs_1 + 1 * 2 * t_period}
-Xstrong_2 vcc pd_inner prbs7_current amplitude=100u start={t_prbs_1 + 2 * 2 * t_period}
-Xstrong_3 vcc pd_inner prbs7_current amplitude=100u start={t_prbs_1 + 3 * 2 * t_period}
+* photocurrent: thirty-one double periods of 0 to 100 uA, dark, then thirty double periods of
+* 0 to 5 uA
+Xstrong_0 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 0 * 2 * t_period}
+Xstrong_1 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 1 * 2 * t_period}
+Xstrong_2 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 2 * 2 * t_period}
+Xstrong_3 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 3 * 2 * t_period}
+Xstrong_4 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 4 * 2 * t_period}
+Xstrong_5 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 5 * 2 * t_period}
+Xstrong_6 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 6 * 2 * t_period}
+Xstrong_7 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 7 * 2 * t_period}
+Xstrong_8 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 8 * 2 * t_period}
+Xstrong_9 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 9 * 2 * t_period}
+Xstrong_10 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 10 * 2 * t_period}
+Xstrong_11 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 11 * 2 * t_period}
+Xstrong_12 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 12 * 2 * t_period}
+Xstrong_13 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 13 * 2 * t_period}
+Xstrong_14 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 14 * 2 * t_period}
+Xstrong_15 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 15 * 2 * t_period}
+Xstrong_16 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 16 * 2 * t_period}
+Xstrong_17 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 17 * 2 * t_period}
+Xstrong_18 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 18 * 2 * t_period}
+Xstrong_19 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 19 * 2 * t_period}
+Xstrong_20 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 20 * 2 * t_period}
+Xstrong_21 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 21 * 2 * t_period}
+Xstrong_22 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 22 * 2 * t_period}
+Xstrong_23 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 23 * 2 * t_period}
+Xstrong_24 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 24 * 2 * t_period}
+Xstrong_25 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 25 * 2 * t_period}
+Xstrong_26 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 26 * 2 * t_period}
+Xstrong_27 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 27 * 2 * t_period}
+Xstrong_28 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 28 * 2 * t_period}
+Xstrong_29 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 29 * 2 * t_period}
+Xstrong_30 vcc pd_inner prbs7_current amplitude=100u start={t_light_1 + 30 * 2 * t_period}
 Xweak_0 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 0 * 2 * t_period}
 Xweak_1 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 1 * 2 * t_period}
 Xweak_2 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 2 * 2 * t_period}
@@ -84,7 +109,7 @@ Xweak_29 vcc pd_inner prbs7_current amplitude=5u start={t_light_2 + 29 * 2 * t_p
 
 Xnoise vcc pd_inner xrx.xfe.sense_p xrx.xfe.sense_n bench_noise
 
-Xrx in vcc la_outp la_outn los clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9
+Xrx in vcc la_outp la_outn los clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 track
 + la_hold vcc vcc_la vddd 0 ib_cas ib_dac ib_dc ib_la ib_los receiver
 
 .control
