@@ -47,7 +47,7 @@ postamp       npn13G2 differential pair with cascodes                   ``spice/
 trim_dac      6-bit binary sg13_hv current DAC                          ``spice/trim_dac.spice``
 dc_dac        10-bit binary sg13_hv pmos DAC into REP_IN                ``spice/dc_dac.spice``
 level_shifter VDDD to VCC shifter of both DACs                          ``spice/level_shifter.spice``
-cal_filter    10 kΩ and 1 pF low-pass, each side                        ``spice/cal_filter.spice``
+cal_filter    10 kΩ and 1 pF low-pass, each side, 11.25 pF after DONE   ``spice/cal_filter.spice``
 comparator    StrongARM latch with level shifters                       ``spice/comparator.spice``
 limiting_amp  four npn13G2 CML stages (three cascoded), offset loop     ``spice/limiting_amp.spice``
 los_detector  AC-coupled mean rectifier, replica reference, hysteresis  ``spice/los_detector.spice``
@@ -76,6 +76,8 @@ d0 to d5   input     trim code from the logic, d0 the least significant bit; a
 r0 to r9   input     DC code from the logic, r0 the least significant bit; a
                      higher code sources more current into REP_IN and lowers
                      OUTP − OUTN
+track      input     on VDDD, from DONE: high closes the filter's tracking
+                     capacitors
 vcc        supply    analog supply
 vddd       supply    logic supply
 gnd        supply    ground and substrate
@@ -117,7 +119,8 @@ rst_n      input     reset, active low, asserted asynchronously and released
 cmp        input     comparator decision
 code[5:0]  output    trim code, to d5 to d0 through non-inverting kit buffers
                      (``sg13g2_buf_1``)
-done       output    asserted when the search ends, held until the next reset
+done       output    asserted when the search ends, held until the next reset;
+                     to TRACK through a kit buffer
 dc_code    output    DC code dc_code[9:0], to r9 to r0 through non-inverting
                      kit buffers, 0 in reset and during the search
 la_hold    output    to LA_HOLD through a kit buffer: high in reset, during
@@ -281,9 +284,14 @@ Receiver under light
 After DONE the logic reads the comparator on every clock edge. A decision of
 1 raises the DC code, which sources more current into the replica input and
 lowers OUTP − OUTN, so the loop settles where half the decisions read 1, the
-median of the output. Its slow gear sums the decisions and steps one code
-when the sum reaches ±64. Its fast gear takes over after 32 agreeing
-decisions in a row and doubles its step every eight cycles up to 16 codes. The
+median of the filtered output. DONE also closes the filter's tracking
+capacitors, which raise its time constant from about 17.5 ns to about 120 ns,
+so that a strong pattern's ripple at the comparator stays small beside the
+centring limit and the median of the filtered output lies at its mean. The
+slow gear sums the decisions and steps one code when the sum reaches ±64. The
+fast gear takes over after 16 agreeing decisions in a row, steps one code
+every fourth cycle at first and then doubles its step every 16 cycles up to
+16 codes, and takes back three of its last steps when it ends. The
 DC DAC steps 0.118 µA at the low end and reaches 120.6 µA at tt (120.2 µA at
 slow, 120.9 µA at fast), so 100 µA of steady light is cancelled at every
 corner. Code 0 puts no current into REP_IN, so the dark rows of the front end

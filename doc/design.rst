@@ -489,27 +489,36 @@ The loop has two gears. The slow gear adds +1 or −1 for each decision to an
 accumulator, steps dc_code by one code when the sum reaches +64 or −64, and
 clears it. A slow step against the direction of the step before it starts a
 hold of 64 cycles, in which decisions are not summed. The fast gear takes over
-on the 32nd decision in a row that agrees, steps every cycle, and doubles its
-step after every eight agreeing cycles. The first sign change returns the loop
-to the slow gear with the accumulator cleared. A centred, filtered and sampled
-PRBS-7 gives at most 14 agreeing decisions in a row, so the fast gear stays out
-of the data once the loop is centred (entered on the fourth, it stepped on 9758
-of 22352 judged cycles of the testbench).
+on the 16th decision in a row that agrees. It steps one code every fourth cycle
+for its first 16 cycles, then every cycle, doubling its step after every 16
+agreeing cycles. The first sign change returns the loop to the slow gear with
+the accumulator cleared, and if the last step was of two codes or more it
+takes back three of those steps at once.
 
-=================================  ===================
-Agreeing decisions in a row        Step a cycle, codes
-=================================  ===================
-1 to 31                            slow gear
-32 to 39                           1
-40 to 47                           2
-48 to 55                           4
-56 to 63                           8
-64 and more                        16
-=================================  ===================
+Both rules follow from the loop's delay. After DONE the filter's time constant
+is about 120 ns (2.4 cycles), and the comparator's decision reaches the logic
+one edge after it is latched, so a step is seen about three cycles after it is
+made. Single steps every cycle crossed a residual of a few codes with an
+overshoot of four or five codes and hunted about the threshold (about 300
+steps in every judged window of the testbench). A step that ends at 0 or 1023
+has overshot nothing, and none is taken back after it.
+
+=================================  ===================================
+Agreeing decisions in a row        Fast step, codes
+=================================  ===================================
+1 to 15                            slow gear
+16 to 31                           1, on every fourth cycle
+32 to 47                           2 a cycle
+48 to 63                           4 a cycle
+64 to 79                           8 a cycle
+80 and more                        16 a cycle
+first disagreeing decision         3 × the last step back, if it was 2
+                                   or more
+=================================  ===================================
 
 dc_code stops at 0 and at 1023 and never wraps. The parameters of
-``dc_track`` (SLOW_LIMIT, HOLD_CYCLES, FAST_ENTRY, FAST_DWELL and
-FAST_DOUBLINGS) hold these numbers.
+``dc_track`` (SLOW_LIMIT, HOLD_CYCLES, FAST_ENTRY, FAST_DWELL, FAST_PACE,
+FAST_DOUBLINGS and TAKE_BACK) hold these numbers.
 
 The co-simulation wrapper ``frontend_logic_cosim``
 (``rtl/frontend_logic_cosim.sv``) gives d_cosim one input vector
@@ -584,10 +593,15 @@ rests at the floor).
 ====================  ================================================================
 Model item            Value
 ====================  ================================================================
-output                untrimmed offset − 2 mV × (code − 32) + (photocurrent −
-                      0.125 µA × dc_code) × 3.4 mV/µA
-filter                first order, τ = 17.5 ns and, in a second pass of every case,
-                      20 ns, updated in 0.4 ns steps while the pattern runs
+output                untrimmed offset − 2 mV × (code − 32) + 3.4 mV/µA × r −
+                      0.0088 mV/µA² × r², with r = photocurrent − 0.125 µA ×
+                      dc_code
+filter                first order, τ = 15, 17.5 and 20 ns in three passes of every
+                      case, 12/1.75 times that while DONE is high, updated in
+                      0.4 ns steps while the pattern runs
+tracking capacitors   close on the rising edge of DONE and share their charge with
+                      the filter, which then moves from the level held when they
+                      opened by 1.75/12 of the change since
 pattern               PRBS-7 (x^7 + x^6 + 1) at 1.25 Gb/s, sampled at 20 MHz, so that
                       consecutive decisions stay correlated as in the circuit
 comparator            own offset, Gaussian σ = 1 mV cut at ±3 mV, one draw a case,
@@ -610,7 +624,10 @@ Case                                    Checked
 light 0, 10, 0, 50, 100, 50, 0, 100     acquisition and centring after each step
 and 0 µA
 PRBS-7 of 0 to 20, 80 to 100 and 0 to   acquisition of the steady mean from dark, then
-100 µA                                  centring with the pattern on top of it
+100 µA                                  acquisition and centring with the pattern on top
+                                        of it
+PRBS-7 of 80 to 100 and 0 to 100 µA     acquisition and centring of the pattern straight
+from dark                               from dark
 floor                                   the untrimmed offset lies 1.5 mV beyond the
                                         trim range, so the search ends at code 0 with
                                         the output below the threshold; dc_code stays
@@ -627,11 +644,15 @@ reset while tracking                    reset with 50 µA tracked clears dc_code
                                         of DONE
 ======================================  ===============================================
 
-Every case runs at both time constants. Every failed check adds one to
-``failures``, which the runner adds to that of the search testbench. The bench
-also prints ``tracking_code_steps``, the number of cycles on which dc_code
-moved within the judged windows of the light steps and the patterns (22
-windows of 1016 cycles). It is a reported figure and fails nothing. Each
+The square term is the post-amplifier's compression under light. It puts the
+mean output of a 0 to 100 µA pattern 22 mV below that of steady light of the
+same mean, a little more than the 18.0 mV between the steady light and the
+pattern that followed it in the receiver deck under light at tt (commit
+b4c4966), so the loop has to move after the pattern starts. Every case runs at the three time constants. Every
+failed check adds one to ``failures``, which the runner adds to that of the
+search testbench. The bench also prints ``tracking_code_steps``, the number of
+cycles on which dc_code moved within the judged windows of the light steps and
+the patterns (39 windows of 1016 cycles). It is a reported figure and fails nothing. Each
 progress line gives the acquisition time, the centring, the lowest and highest
 output in the window, and the steps.
 

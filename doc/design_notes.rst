@@ -441,8 +441,50 @@ DC loop centring against the trimmed dark level
    18.85 mV from the trimmed dark level. The dark level is read 21 cycles
    after DONE, before the fast gear can act, so it is the trimmed residual
    (+1.36 mV), while under light the loop settles where half the filtered
-   decisions read 1. With 0 to 100 µA the median of the filtered, sampled
-   pattern lies 18.85 mV from its mean. Not mended in this release.
+   decisions read 1. The 0 to 100 µA figure is explained in the next note;
+   an earlier version of this note put it down to the median of the
+   filtered, sampled pattern, which is wrong.
+
+Strong pattern centred by steady light
+   In the light deck of commit b4c4966 the loop acquired 50 µA of steady
+   light to 3.2 mV, and the judged 0 to 100 µA pattern that followed it
+   two periods later averaged 21.18 mV from the dark level. Read from the
+   deck's waveform (``waves.raw``), the pattern's levels at OUTP − OUTN
+   were −164.5 and +116.1 mV and its mean 18.0 mV below that of the steady
+   light, because the post-amplifier's gain falls with the light on its
+   signal side (its resistor tail follows the input common mode). The
+   filter's ripple at the comparator was −37 to +42 mV about a median that
+   lay within 0.1 mV of the mean, so the loop would centre the pattern, but
+   it had no time to, and it could not have within 10 µs. Inside the ripple
+   the decisions agree only a little more often one way than the other, so
+   the fast gear never starts and the slow gear creeps. The logic
+   testbench, given the post-amplifier's compression as a square term, left
+   the pattern 19.1 mV from the dark level after 1016 cycles, and a model
+   of the loop driven by the deck's waveform (outside the project) took
+   about 520 µs to come within 3 mV.
+   Fix: DONE closes two 5.1 pF tracking capacitors on each side of the
+   filter, so its time constant is about 120 ns while the loop tracks and
+   the ripple falls about sevenfold. During the search they add only the
+   parasitic of their floating bottom plates (about 60 fF a side), because
+   the switches sit under the plates and are open until DONE. The
+   longer delay made the fast gear hunt (next note). The light and LOS
+   decks now let the loop acquire the 0 to 100 µA pattern itself.
+
+Fast gear hunting behind the slower filter
+   With the tracking capacitors, single fast steps every cycle crossed a
+   residual of two or three codes only after four or five steps, because a
+   step reaches the logic about three cycles after it is made. The loop then
+   hunted about the threshold with a period of about 40 cycles, about 300
+   code steps in every judged window of the logic testbench and ±2 mV at
+   the output. Fix: the fast gear takes its single steps on every fourth
+   cycle and enters on 16 agreeing decisions instead of 32, and the first
+   decision against a larger step takes back three of those steps at once.
+   A first version took steps back after a step that had ended at the floor,
+   where nothing had overshot, and hunted at code 0 with LA_HOLD high at the
+   end of a window; steps that end at 0 or 1023 are now never taken back.
+   The testbench then counts 0 failures, 513 steps in 39 windows,
+   acquisition within 128 cycles and centring within 1.51 mV
+   (``signoff sim signoff/frontend.toml logic``).
 
 Receiver decks over their time budget
    The receiver deck from dark (two calibrations, 13.9 µs) had not finished

@@ -370,12 +370,16 @@ cases came out of both.
      - A DC loop that acquires once and then tracks slowly took 32 to 64 µs
        from 20 to 100 µA of light, against 10 µs.
      - high
-     - A fast gear with a doubling step up to 16 codes, entered on 32
-       agreeing decisions (the plan's 4 dithered the code on 9758 of 22352
-       judged cycles of the logic bench) and left on a sign change.
+     - A fast gear with a doubling step up to 16 codes, entered on 16
+       agreeing decisions, its single steps on every fourth cycle, and left
+       on a sign change that takes back three of its last steps (the plan's
+       entry on 4 dithered the code on 9758 of 22352 judged cycles of the
+       logic bench). Tracking capacitors that DONE switches into the filter
+       keep a strong pattern's ripple at the comparator small.
      - ``logic_bench`` (light steps of 10, 50 and 100 µA up and down from
-       the slow gear, each acquired within 152 cycles) and
-       ``acquisition_us`` of the receiver decks.
+       the slow gear, and PRBS-7 of 0 to 100 µA with the post-amplifier's
+       compression, after its steady mean and from dark, each acquired
+       within 128 cycles) and ``acquisition_us`` of the receiver decks.
    * - R25
      - A slow gear stepping on windows of agreeing decisions dithers into
        the data band and wanders on a correlated decision stream.

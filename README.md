@@ -135,6 +135,7 @@ python3, python3-venv, ca-certificates) when they are missing, and then runs
 | ib_cas | input | 100 µA bias, drawn from VCC |
 | ib_dac | input | 6.5 µA bias, drawn from VCC |
 | r0 .. r9 | input | DC code from the logic; a higher code sources more current into REP_IN and lowers OUTP − OUTN |
+| track | input | DONE through a kit buffer, on VDDD: high closes the filter's tracking capacitors |
 | ib_dc | input | 8 µA bias, drawn from VCC |
 
 The receiver top has the same ports but outp and outn, and adds these.
