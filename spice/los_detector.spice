@@ -5,12 +5,15 @@
 * 20 uA from the bench for the comparator tail
 xmbias ib_los ib_los gnd gnd sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* cascode bias
-* 110 mV under VCC_LA, so the input device keeps about 0.4 V of Vce at the 2.0 V input
-* common mode and stays under 1.5 V at the 1.24 V bottom of the window at fast
+* cascode and input bias
+* vcas sits 110 mV under VCC_LA, so a fully switched input load leaves its cascode well under
+* 0.4 V of Vbc. bias1 at 0.7 VCC_LA puts the input bases about 0.15 V over their collectors,
+* with the tail near 0.89 V.
 xrcas vcc_la vcas gnd rppd w=1u l=4.2u  ; 1.1 kOhm at 100 uA
-xrcasbot vcas gnd gnd rppd w=1u l=92u  ; 24 kOhm
+xrcasmid vcas bias1 gnd rppd w=1u l=24.9u  ; 6.4 kOhm
+xrcasbot bias1 gnd gnd rppd w=1u l=68.2u  ; 17.6 kOhm
 xccas vcas vcc_la cap_cmim w=25.8u l=25.8u
+xcbias1 bias1 gnd cap_cmim w=25.8u l=25.8u
 
 * rectifier cascode bias
 * 0.45 V under VCC_LA, so a fully switched rectifier load leaves its cascode with no more than 0.2 V of Vbc
@@ -18,13 +21,25 @@ xrcas2 vcc_la vcas2 gnd rppd w=1u l=17.4u  ; 4.5 kOhm at 100 uA
 xrcas2bot vcas2 gnd gnd rppd w=1u l=79u  ; 20.5 kOhm
 xccas2 vcas2 vcc_la cap_cmim w=25.8u l=25.8u
 
+* input coupling
+* The post-amplifier's output common mode (about VCC - 0.5 V dark, up to VCC - 0.2 V under
+* light, with VCC and VCC_LA apart by up to 0.25 V) would put a DC-coupled pair under its
+* cascodes into forward Vbc, so the pair takes its bias from bias1 instead. 52 kOhm and 1 pF
+* give 3 MHz, as at the rectifier. A 1 MHz corner held the step that the pattern's own mean
+* leaves when the light goes out for longer than the 0.5 us of dark in the block bench.
+* The bottom plate (MINUS) sits on the post-amplifier output.
+xcinp s1_bp inp cap_cmim w=25.8u l=25.8u
+xcinn s1_bn inn cap_cmim w=25.8u l=25.8u
+xrinp s1_bp bias1 gnd rppd w=0.5u l=100u
+xrinn s1_bn bias1 gnd rppd w=0.5u l=100u
+
 * input pair
 * Nx=1 at 200 uA for a small input capacitance
-xqinp s1_cp inp s1_ep gnd npn13G2 Nx=1
-xqinn s1_cn inn s1_en gnd npn13G2 Nx=1
-xrep s1_ep s1_tail gnd rppd w=2u l=1.2u  ; 170 Ohm beside 130 Ohm re for a gain of 4
-xren s1_en s1_tail gnd rppd w=2u l=1.2u
-xrtail1 s1_tail gnd gnd rppd w=2u l=21u  ; 2.75 kOhm, 400 uA from the 1.1 V tail
+xqinp s1_cp s1_bp s1_ep gnd npn13G2 Nx=1
+xqinn s1_cn s1_bn s1_en gnd npn13G2 Nx=1
+xrep s1_ep s1_tail gnd rppd w=4u l=0.97u  ; 82 Ohm beside 130 Ohm re for a gain of 4
+xren s1_en s1_tail gnd rppd w=4u l=0.97u
+xrtail1 s1_tail gnd gnd rppd w=2u l=16.7u  ; 2.16 kOhm, 410 uA from the 0.89 V tail
 
 * input cascodes
 xqcasp s1_outn vcas s1_cp gnd npn13G2 Nx=1
@@ -37,8 +52,10 @@ xrbleed_s1p s1_cp gnd gnd rppd w=0.5u l=595u
 xrbleed_s1n s1_cn gnd gnd rppd w=0.5u l=595u
 
 * input loads
-xrlp s1_outp vcc_la gnd rppd w=2u l=9.2u  ; 1.2 kOhm, 0.49 V fully switched, so the cascode stays under 0.4 V of Vbc
-xrln s1_outn vcc_la gnd rppd w=2u l=9.2u
+* 0.34 V fully switched, so the input cascode keeps about 0.3 V of Vbc at the 100 uA pattern,
+* where 1.2 kOhm with 170 Ohm of degeneration took it to 0.44 V
+xrlp s1_outp vcc_la gnd rppd w=2u l=6.48u  ; 850 Ohm
+xrln s1_outn vcc_la gnd rppd w=2u l=6.48u
 
 * coupling
 * 52 kOhm and 1 pF, 3 MHz, under the 9.8 MHz lowest line of the PRBS-7. The bottom plate
@@ -195,6 +212,8 @@ xplos los present vddd vddd sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u
 * wire estimates
 cwire_inp inp gnd 5f
 cwire_inn inn gnd 5f
+cwire_s1bp s1_bp gnd 2f
+cwire_s1bn s1_bn gnd 2f
 cwire_s1p s1_outp gnd 10f
 cwire_s1n s1_outn gnd 10f
 cwire_s2p s2_bp gnd 10f
