@@ -17,6 +17,13 @@ from npn_probes import node_lines, npn_devices, probe_lines
 LABEL = "los_detector_run"
 
 
+def sweep_probe_lines(devices):
+    """Return the probes for the deck's common-mode sweep, under figure names of their own."""
+    lines = probe_lines(devices, "the LOS deck's common-mode sweep")
+    lines = lines.replace("vce_max_v", "sweep_vce_max_v").replace("vbc_max_v", "sweep_vbc_max_v")
+    return lines.replace('echo "npn ', 'echo "npn sweep ')
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     write_spiceinit(folder)
@@ -36,6 +43,7 @@ def main():
     devices = npn_devices(deck, subcircuits)
     (folder / "npn_nodes.inc").write_text(node_lines(devices, "the LOS deck"))
     (folder / "npn_probes.inc").write_text(probe_lines(devices, "the LOS deck"))
+    (folder / "npn_sweep_probes.inc").write_text(sweep_probe_lines(devices))
     print(f"{LABEL}: {len(devices)} npn13G2 probed", file=sys.stderr, flush=True)
     sys.stdout.write(simulate(folder, "los_detector", deck, LABEL))
 

@@ -57,20 +57,34 @@ Clogic los 0 5f
 * Start the input stage near its bias point, because at one mismatch sample at tt the operating
 * point failed at xqinp in gmin stepping, source stepping and the transient operating point,
 * with the input at balance as with the pair fully switched.
-.nodeset v(xdut.s1_ep)={out_cm_v - 0.9} v(xdut.s1_en)={out_cm_v - 0.9}
-+ v(xdut.s1_tail)={out_cm_v - 0.935} v(xdut.s1_cp)={vcc_la - 0.9} v(xdut.s1_cn)={vcc_la - 0.9}
-+ v(xdut.s1_outp)={vcc_la - 0.2} v(xdut.s1_outn)={vcc_la - 0.2}
+.nodeset v(xdut.s1_ep)={0.7 * vcc_la - 0.87} v(xdut.s1_en)={0.7 * vcc_la - 0.87}
++ v(xdut.s1_tail)={0.7 * vcc_la - 0.89} v(xdut.s1_cp)={vcc_la - 0.97} v(xdut.s1_cn)={vcc_la - 0.97}
++ v(xdut.s1_outp)={vcc_la - 0.17} v(xdut.s1_outn)={vcc_la - 0.17}
+
+* input common mode of the sweep
+* From VCC - 0.55 V at the lowest VCC to VCC - 0.2 V at the highest, which covers every pairing
+* of the two supplies, because the deck's VCC reaches the detector only through the input.
+.csparam common_low = {2.375 - 0.55 - vdd}
+.csparam common_high = {2.625 - 0.2 - vdd}
 
 .options method=gear
 
+* operating point over the input common mode and VCC_LA
 .control
 set num_threads=1
+echo "los_detector: sweep of the input common mode"
+dc vcommon $&common_low $&common_high 0.05 vvcc_la 2.375 2.625 0.25
+.endc
+.include npn_sweep_probes.inc
+
+.control
 echo "los_detector: operating point"
 op
+let vbc_input = v(xdut.s1_bp) - v(xdut.s1_cp)
 let vce_input = v(xdut.s1_cp) - v(xdut.s1_ep)
 let vce_rectifier = v(xdut.r2_cp) - v(xdut.s2_tail)
 let rect_offset_mv = (v(xdut.rect_ref) - v(xdut.rect_main)) * 1e3
-print v(inp) v(inn) v(xdut.vcas2) v(xdut.bias2) v(xdut.s1_outp) v(xdut.g2_cp) v(xdut.g2_tail) v(xdut.r2_op) v(xdut.rect_main) v(xdut.rect_ref) v(xdut.tdp) v(xdut.tdn) v(xdut.tap) v(xdut.tan) vce_input vce_rectifier rect_offset_mv v(xdut.cmp_out) v(los)
+print v(inp) v(inn) v(xdut.bias1) v(xdut.vcas) v(xdut.s1_tail) v(xdut.vcas2) v(xdut.bias2) v(xdut.s1_outp) v(xdut.r2_op) v(xdut.rect_main) v(xdut.rect_ref) vbc_input vce_input vce_rectifier rect_offset_mv v(xdut.cmp_out) v(los)
 
 * input admittance a side at 100 MHz, differential drive
 echo "los_detector: input admittance"
