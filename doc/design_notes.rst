@@ -405,13 +405,48 @@ Limiting amplifier's first pair in saturation
    44.6 dB), and ``signoff sim signoff/crossings.toml limiting_amp -j 2``
    reads la_vce 1.420 V (at most 1.5; 1.3665 V with the cascodes).
 
-Detector input pair in forward bias (open)
+Detector input pair in forward bias
    The 0.68 V forward base-collector voltage that the deck from dark of
    commit d68defb reported is not the limiting amplifier's. The per-device
    lines of the receiver decks of commit b4c4966 put the largest at the
-   detector's input pair, whose cascode bases sit on VCC_LA: 0.680 V
-   (``xrx.xlos.xqinp``, dark deck), 0.747 V (``xqinn``, light deck) and
-   0.713 V (``xqinp``, LOS deck). Not mended in this release.
+   detector's input pair: 0.680 V (``xrx.xlos.xqinp``, dark deck), 0.747 V
+   (``xqinn``, light deck) and 0.713 V (``xqinp``, LOS deck). Cause: the
+   pair took the post-amplifier's output common mode on its bases (about
+   VCC - 0.5 V dark, up to VCC - 0.2 V under light), while its collectors
+   sat one Vbe under ``vcas``, 0.11 V under VCC_LA. With fixed collectors
+   no bias fits the whole window, because a common mode at VCC - 0.2 V with
+   VCC 0.25 V over VCC_LA needs the collectors high, and the off device of
+   a switched pair at VCC - 0.55 V with VCC 0.25 V under VCC_LA needs them
+   low for its Vce. The block bench at tt read 0.61 to 0.64 V at
+   ``xqinp`` and 0.44 V at its cascode ``xqcasp`` (``signoff sim
+   signoff/frontend.toml los_detector --corner tt -j 2``, commit d379513).
+
+   Fix: the pair is AC-coupled (1 pF and 52 kΩ a side, 3 MHz as at the
+   rectifier) and biased from ``bias1`` at 0.7 VCC_LA, so neither VCC nor
+   the input common mode reaches its operating point. A 1 MHz corner (2 pF
+   and 80 kΩ) was tried first and held the step that the pattern's mean
+   leaves when the light goes out for longer than the bench's 0.5 µs of
+   dark, so LOS was not asserted at its end. The loads went from 1.2 kΩ to
+   850 Ω and the degeneration from 170 Ω to 82 Ω, which keeps the gain of
+   4 and lowers the fully switched swing from 0.48 V to 0.34 V, so the
+   input cascode keeps about 0.3 V of Vbc. The bench now sweeps the input
+   common mode from 1.825 V to 2.425 V (VCC - 0.55 V at 2.375 V to
+   VCC - 0.2 V at 2.625 V) at VCC_LA 2.375 V and 2.625 V and prints
+   ``sweep_vbc_max_v`` and ``sweep_vce_max_v`` over every npn13G2 of the
+   detector. The same command gives 0.183 to 0.196 V and 1.108 to 1.116 V
+   there, 0.33 to 0.35 V of Vbc at ``xqinp`` and 0.28 V at ``xqcasp`` in
+   the transient, assert 1.514 to 1.862 µA, deassert 2.065 to 2.818 µA,
+   hysteresis 2.70 to 4.50 dB and time_us 0.31 to 0.36 µs over the five
+   samples (before: 1.23 to 1.862 µA, 2.065 to 2.818 µA, 3.6 to 4.5 dB,
+   0.25 to 0.30 µs, with sample 4 missing its deassert). input_ff rose
+   from about 10 fF to 19.0 to 19.5 fF a side, inside the 20 fF that the
+   limiting amplifier's bench allows the detector.
+
+   Not mended: the rectifier cascode ``xqr2cp`` reaches 0.41 to 0.42 V of
+   Vbc in the transient (0.41 to 0.43 V before), and sample 4 reads 2.7 dB
+   of hysteresis. The sweep holds the input pair at balance, because the
+   coupling blocks any DC drive, so a fully switched pair at VCC_LA
+   2.625 V is seen only in the transient at the corner's own VCC_LA.
 
 Output common mode under light
    Both TIA outputs fall with the photocurrent, and the post-amplifier's
