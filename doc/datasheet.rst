@@ -390,15 +390,17 @@ photocurrent peak-to-peak of a 1.25 Gb/s PRBS-7, converted by the front end's
 own transimpedance at the same corner. The block bench ``los_detector``
 resolves them in steps of 0.9 dB.
 
-The detector in this release is its first circuit. Over five mismatch
-samples a corner, the runs that measured assert at 1.109 to 1.862 µA,
-deassert at 1.679 to 2.818 µA, give 2.7 to 5.4 dB of hysteresis and switch
-within 0.25 to 0.35 µs. It took 3.55 mW from VCC_LA at tt in its first bench
-run. At fast
-every sample misses two LOS transitions within the 1 to 2.82 µA sweep, at tt
-one sample misses one, and slow sample 5 reads 2.7 dB of hysteresis against
-the 3 dB minimum (``signoff sim signoff/frontend.toml los_detector``). These
-rows are open.
+The detector's input pair is AC-coupled (1 pF and 52 kΩ a side) and biased
+from VCC_LA, so the post-amplifier's output common mode under light cannot
+put it into forward base-collector bias. It loads each output with 19.0 to
+19.5 fF. At commit ca86351 (``signoff sim signoff/frontend.toml
+los_detector``, five mismatch samples a corner) every tt sample asserts at
+1.365 to 1.862 µA, deasserts at 2.065 to 2.818 µA, gives 3.6 to 4.5 dB of
+hysteresis and switches within 0.31 to 0.36 µs, and the detector takes
+3.53 mW from VCC_LA. At slow the samples that run give 2.7 dB of hysteresis
+against the 3 dB minimum and one sample fails its operating point, and at
+fast four samples of five miss one or two LOS transitions within the 1 to
+2.82 µA sweep. These rows are open.
 
 
 Start-up

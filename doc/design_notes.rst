@@ -448,6 +448,18 @@ Detector input pair in forward bias
    coupling blocks any DC drive, so a fully switched pair at VCC_LA
    2.625 V is seen only in the transient at the corner's own VCC_LA.
 
+   The filter's tracking capacitors change the mismatch draws (the cal
+   bench's tt sample 1 now ends at code 25, not 30), and with them the
+   same bench at commit ca86351 meets all four LOS rows over the five tt
+   samples (assert 1.365 to 1.862 µA, deassert 2.065 to 2.818 µA,
+   hysteresis 3.60 to 4.50 dB, time 0.31 to 0.36 µs; ``signoff sim
+   signoff/frontend.toml los_detector --corner tt -j 2``). At slow the four
+   samples that run read 2.70 dB of hysteresis and sample 3 stops with
+   'timestep too small' at its operating point; at fast samples 2 to 5
+   miss one or two LOS transitions and the rectifier cascodes ``xqr2cp``
+   and ``xqr2cn`` reach 0.50 to 0.55 V of Vbc (``--corner slow,fast
+   -j 2``). The four LOS rows stay open.
+
 Output common mode under light
    Both TIA outputs fall with the photocurrent, and the post-amplifier's
    resistor tail, which sits at about 0.2 V, loses current. An operating
