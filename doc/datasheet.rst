@@ -397,8 +397,8 @@ put it into forward base-collector bias. It loads each output with 19.0 to
 los_detector``, five mismatch samples a corner) every tt sample asserts at
 1.365 to 1.862 µA, deasserts at 2.065 to 2.818 µA, gives 3.6 to 4.5 dB of
 hysteresis and switches within 0.31 to 0.36 µs, and the detector takes
-3.53 mW from VCC_LA. At slow the samples that run give 2.7 dB of hysteresis
-against the 3 dB minimum and one sample fails its operating point, and at
+3.53 mW from VCC_LA. At slow four samples of five give 2.7 dB of hysteresis
+against the 3 dB minimum, and at
 fast four samples of five miss one or two LOS transitions within the 1 to
 2.82 µA sweep. These rows are open.
 

@@ -453,9 +453,10 @@ Detector input pair in forward bias
    same bench at commit ca86351 meets all four LOS rows over the five tt
    samples (assert 1.365 to 1.862 µA, deassert 2.065 to 2.818 µA,
    hysteresis 3.60 to 4.50 dB, time 0.31 to 0.36 µs; ``signoff sim
-   signoff/frontend.toml los_detector --corner tt -j 2``). At slow the four
-   samples that run read 2.70 dB of hysteresis and sample 3 stops with
-   'timestep too small' at its operating point; at fast samples 2 to 5
+   signoff/frontend.toml los_detector --corner tt -j 2``). At slow four of
+   the five samples read 2.70 dB of hysteresis (sample 3 first stopped at
+   its operating point, and runs with the filter's node sets of the next
+   note); at fast samples 2 to 5
    miss one or two LOS transitions and the rectifier cascodes ``xqr2cp``
    and ``xqr2cn`` reach 0.50 to 0.55 V of Vbc (``--corner slow,fast
    -j 2``). The four LOS rows stay open.
@@ -516,6 +517,19 @@ Strong pattern centred by steady light
    the switches sit under the plates and are open until DONE. The
    longer delay made the fast gear hunt (next note). The light and LOS
    decks now let the loop acquire the 0 to 100 µA pattern itself.
+
+Operating point with the tracking capacitors
+   In the clean-clone CI of commit 7b41955 the first operating point at
+   slow and 0 C failed in gmin stepping, source stepping and its
+   pseudo-transient in the ac, noise and frontend benches and in slow
+   sample 3 of the detector's bench, so eleven rows gave no value and two
+   faults could not be judged. The tracking capacitors' bottom plates and
+   the filter outputs had no starting point. Fix: node sets put the plates
+   at 0 V and the filter outputs at 1.9 V (``tb/frontend_nodeset.inc`` and
+   ``tb/receiver_nodeset.inc``). ``signoff sim signoff/frontend.toml ac
+   noise frontend los_detector --corner slow -j 4`` then runs every
+   operating point, and the slow rows are met but the detector's
+   hysteresis.
 
 Fast gear hunting behind the slower filter
    With the tracking capacitors, single fast steps every cycle crossed a

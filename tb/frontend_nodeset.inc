@@ -16,3 +16,9 @@
 .nodeset v(outp)=1.9 v(outn)=1.9 v(xfe.xpost.top)=2.1
 + v(xfe.xpost.colp)=0.8 v(xfe.xpost.coln)=0.8
 + v(xfe.xpost.emp)=0.19 v(xfe.xpost.emn)=0.19 v(xfe.xpost.tail)=0.17
+
+* calibration filter
+* The tracking capacitors' bottom plates start at ground and the filter outputs at the
+* post-amplifier's level. Without these the first operating point at ss, 2.375 V and 0 C failed
+* in gmin and source stepping and in its pseudo-transient.
+.nodeset v(xfe.sense_p)=1.9 v(xfe.sense_n)=1.9 v(xfe.xfilter.trackp)=0 v(xfe.xfilter.trackn)=0

@@ -18,6 +18,9 @@
 + v(xrx.xfe.xpost.colp)=0.8 v(xrx.xfe.xpost.coln)=0.8
 + v(xrx.xfe.xpost.emp)=0.19 v(xrx.xfe.xpost.emn)=0.19 v(xrx.xfe.xpost.tail)=0.17
 
+* calibration filter, as in tb/frontend_nodeset.inc
+.nodeset v(xrx.xfe.sense_p)=1.9 v(xrx.xfe.sense_n)=1.9 v(xrx.xfe.xfilter.trackp)=0 v(xrx.xfe.xfilter.trackn)=0
+
 * limiting amplifier, as in its block bench
 .nodeset v(ib_la)=0.88 v(la_outp)={vcc_la-0.18} v(la_outn)={vcc_la-0.18} v(xrx.xla.fbp)={vcc_la-0.6}
 + v(xrx.xla.fbn)={vcc_la-0.6} v(xrx.xla.xgain.s1p)={vcc_la-0.22} v(xrx.xla.xgain.s1n)={vcc_la-0.22}
