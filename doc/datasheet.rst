@@ -320,11 +320,16 @@ At commit b4c4966, with the receiver decks at a relative tolerance of 1e-4,
 all three decks ran to the end (122 minutes of wall time together at tt):
 every deck read 0 bit errors about zero and 0 LOS errors, with eyes of
 316.0 mV under light and acquisition within 6.90 µs, but a centring of
-21.18 mV in the light deck and 17.66 mV in the LOS deck, since the loop
-settles on the median of the filtered 0 to 100 µA pattern. The detector's
-input pair reaches 0.75 V of forward base-collector bias in those decks.
-The decks are not yet run at slow or fast, and these rows stand in the open
-items.
+21.18 mV in the light deck and 17.66 mV in the LOS deck. Those decks
+acquired the 0 to 100 µA pattern as steady light of its mean, and the
+post-amplifier's compression puts the pattern's mean 18 mV lower. The filter's
+tracking capacitors and the paced fast gear let the loop centre the pattern
+itself. An exploratory copy of the light deck without the limiting amplifier
+and the detector (not kept, tt) acquired 0 to 100 µA of PRBS-7 straight from
+dark in 5.80 µs, centred it 1.67 mV from the trimmed dark level and read an
+eye of 126.8 mV about zero at OUTP − OUTN with 0 bit errors. The receiver
+decks with the current logic have not yet run to the end, none has run at
+slow or fast, and these rows stand in the open items.
 
 The limiting amplifier's offset loop is held (LA_HOLD) in reset, in the
 search and while the DC loop's fast gear steps its code by more than one;

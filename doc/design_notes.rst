@@ -515,8 +515,9 @@ Strong pattern centred by steady light
    the ripple falls about sevenfold. During the search they add only the
    parasitic of their floating bottom plates (about 60 fF a side), because
    the switches sit under the plates and are open until DONE. The
-   longer delay made the fast gear hunt (next note). The light and LOS
-   decks now let the loop acquire the 0 to 100 µA pattern itself.
+   longer delay made the fast gear hunt (see "Fast gear hunting behind
+   the slower filter"). The light and LOS decks now let the loop acquire
+   the 0 to 100 µA pattern itself.
 
 Operating point with the tracking capacitors
    In the clean-clone CI of commit 7b41955 the first operating point at
@@ -528,8 +529,31 @@ Operating point with the tracking capacitors
    at 0 V and the filter outputs at 1.9 V (``tb/frontend_nodeset.inc`` and
    ``tb/receiver_nodeset.inc``). ``signoff sim signoff/frontend.toml ac
    noise frontend los_detector --corner slow -j 4`` then runs every
-   operating point, and the slow rows are met but the detector's
-   hysteresis.
+   operating point.
+
+Receiver decks on stale logic
+   ``signoff sim`` takes the compiled logic from ``build/rtl``, which only
+   ``make build`` (and so ``make receiver`` and ``make test``) refreshes.
+   The receiver decks of commit ca86351, started with ``signoff sim``
+   straight after the change to ``rtl/dc_track.sv``, therefore ran the
+   earlier logic (fast gear on 32 agreeing decisions, no pacing, no take
+   back) with the new filter. The deck from dark showed it: dc_code moved
+   one code every cycle from its first fast step and overshot to 10 mV
+   below the dark level. Those runs are void, and so are the tt runs of
+   the cal and frontend benches and the slow run above as figures for the
+   tracking loop; the clean-clone CI builds the logic from source. Run the
+   decks with ``make receiver``.
+
+   An exploratory copy of the light deck (not kept), with the limiting
+   amplifier and the detector replaced by shorts from LA_OUTP and LA_OUTN
+   to OUTP and OUTN and resistors on their bias pins, ran the current logic
+   from ``build/rtl``: one dark calibration, then 0 to 100 µA of PRBS-7
+   straight from dark for 31 double periods, judged on the last. It read an
+   acquisition of 5.80 µs, a centring of 1.67 mV from the trimmed dark
+   level (1.00 mV), an eye of 126.8 mV about zero at OUTP − OUTN and 0 bit
+   errors (``signoff sim tb/receiver.toml receiver_light --corner tt`` in
+   that copy). A first version of the copy left ``ib_la`` and ``ib_los``
+   without a DC path and crashed ngspice with a segmentation fault.
 
 Fast gear hunting behind the slower filter
    With the tracking capacitors, single fast steps every cycle crossed a

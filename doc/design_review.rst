@@ -344,8 +344,9 @@ cases came out of both.
        ``tb/receiver_light.sp`` and ``tb/receiver_los.sp``, run outside CI
        (``make receiver``, at tt; at commit b4c4966 all three run to the end
        with 0 bit errors, the deck from dark meets its rows, the other two
-       miss their centring under 0 to 100 µA, and they stand in
-       ``signoff/pending``), and the rows ``dc_dac_range``, ``dc_dac_step``,
+       miss their centring under 0 to 100 µA, mended since in the logic
+       bench and in an exploratory copy of the light deck at 1.67 mV, and
+       they stand in ``signoff/pending``), and the rows ``dc_dac_range``, ``dc_dac_step``,
        ``dc_dac_monotonic`` and ``dc_dac_capacitance`` in CI.
    * - R22
      - The post-amplifier bench biased its cascodes from an ideal

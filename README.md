@@ -36,8 +36,13 @@ blocks as schematics. That run ended in SIGNOFF OPEN on the whole circuit: its
 only failing items are the four loss-of-signal rows, which miss over mismatch
 and stand in `signoff/pending`. The crossings and the drawn core ended in
 SIGNOFF PASS, all eight planted faults were caught, and `.ci/run` exited 0
-after 2139 s. The receiver decks run outside CI (`make receiver`); their
-figures are in `doc/datasheet.rst`. Only SIGNOFF PASS is signed off.
+after 2139 s. The later clean-clone CI of commit a91acf8, which added the
+filter's tracking capacitors and the paced tracking logic, ended in SIGNOFF
+FAIL on the whole circuit: besides the four loss-of-signal rows, the fault
+rf_segment_count could not be judged because its patched copy's operating
+point failed at slow and 0 C; it stands in `signoff/pending`. The receiver
+decks run outside CI (`make receiver`); their figures are in
+`doc/datasheet.rst`. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -106,7 +111,7 @@ with it.
 | `make unit` | the set-up, the build, the core's extraction (`signoff extract`, whose net names the benches use) and the unit tests |
 | `make logic` | the front-end logic's own testbenches (the search, and the search with the tracking loop under light) and their reset tests in Icarus, compiled from `rtl/`, printing `failures`, `unknown_outputs` and the reported `tracking_code_steps` (logs in `build/logic`) |
 | `make gds` | draws the TIA core into `build/gds/tia_core.gds` (part of `make`); `make plot` also redraws `doc/tia_core_layout.png` |
-| `make receiver` | the three receiver decks (from dark, under light, and loss of signal) at tt, outside CI (`tb/receiver.toml`, about two hours for the three in parallel at tt, commit b4c4966), judging every bit about zero at LA_OUTP − LA_OUTN, the centring under light and the acquisition |
+| `make receiver` | the three receiver decks (from dark, under light, and loss of signal) at tt, outside CI (`tb/receiver.toml`, about two hours for the three in parallel at tt at commit b4c4966; the light and LOS decks now run the 0 to 100 µA pattern for about 6 µs more each and take longer), judging every bit about zero at LA_OUTP − LA_OUTN, the centring under light and the acquisition |
 | `make robustness` | the convergence sweep, outside CI: cal (ten samples) and frontend at tt, slow, fast and two crossings, listing the runs that the simulator voided (about 45 minutes on the extracted core with `python3 tb/robustness.py -j 6`, the run recorded in `doc/design_notes.rst`) |
 | `make flow` | runs the front-end logic through the stock OpenROAD flow in `build/flow` at the slow and fast corners with a 5% derate, and prints the worst setup and hold slack and the routing violations (about 190 s with `NUM_CORES=1`); `make test` runs the same script as the `flow` bench of `signoff/frontend.toml` |
 | `make noise-spectrum` | runs the `model` bench at tt and copies its spectrum (the transistors' input-noise density beside the model's terms) to `build/model/noise_spectrum.csv` |
