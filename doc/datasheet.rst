@@ -327,8 +327,13 @@ tracking capacitors and the paced fast gear let the loop centre the pattern
 itself. An exploratory copy of the light deck without the limiting amplifier
 and the detector (not kept, tt) acquired 0 to 100 µA of PRBS-7 straight from
 dark in 5.80 µs, centred it 1.67 mV from the trimmed dark level and read an
-eye of 126.8 mV about zero at OUTP − OUTN with 0 bit errors. The receiver
-decks with the current logic have not yet run to the end, none has run at
+eye of 126.8 mV about zero at OUTP − OUTN with 0 bit errors. With the
+current logic the deck from dark (commit 534134c, ``signoff sim
+tb/receiver.toml receiver_dark --corner tt``) meets every check: 0 bit
+errors, centring 1.67 mV, acquisition 2.20 µs, an eye of 316.2 mV about zero
+at LA_OUTP − LA_OUTN, codes 31 and 31, and a largest base-collector voltage
+of 0.378 V. The light and LOS decks with the current logic have not yet run
+to the end, none has run at
 slow or fast, and these rows stand in the open items.
 
 The limiting amplifier's offset loop is held (LA_HOLD) in reset, in the
