@@ -360,37 +360,27 @@ module frontend_logic_tb;
         $display("light steps at tau %0.1f ns: %0d failures", tau_ns, failures - earlier_failures);
     endtask
 
-    // PRBS-7 on top of the steady light of its mean
-    task automatic pattern_case(real low_ua, real high_ua);
-        string case_name = $sformatf("PRBS-7 %0.0f to %0.0f uA, tau %0.1f ns", low_ua, high_ua, tau_ns);
+    // PRBS-7 on top of the steady light of its mean, or straight from the dark
+    task automatic pattern_case(real low_ua, real high_ua, bit from_dark = 1'b0);
+        string case_name;
         int earlier_failures = failures;
         real dark_mv;
 
+        if (from_dark) case_name = $sformatf("PRBS-7 %0.0f to %0.0f uA from the dark, tau %0.1f ns", low_ua, high_ua, tau_ns);
+        else           case_name = $sformatf("PRBS-7 %0.0f to %0.0f uA, tau %0.1f ns", low_ua, high_ua, tau_ns);
         start_dark(draw_uniform(-20.0, 20.0), case_name, dark_mv);
         pattern_low_ua = low_ua;
         pattern_swing_ua = high_ua - low_ua;
-        light_ua = low_ua + pattern_swing_ua * PATTERN_ONES / PATTERN_BITS;
-        judge_light(dark_mv, 1'b0, $sformatf("%s, steady mean", case_name));
+        if (!from_dark) begin
+            light_ua = low_ua + pattern_swing_ua * PATTERN_ONES / PATTERN_BITS;
+            judge_light(dark_mv, 1'b0, $sformatf("%s, steady mean", case_name));
+        end
 
         phase = $unsigned($random(seed)) % (2 * PATTERN_BITS);
         pattern_on = 1'b1;
-        judge_light(dark_mv, 1'b1, $sformatf("%s, pattern", case_name));
-        pattern_on = 1'b0;
-        $display("%s: %0d failures", case_name, failures - earlier_failures);
-    endtask
-
-    // PRBS-7 straight from the dark
-    task automatic pattern_from_dark(real low_ua, real high_ua);
-        string case_name = $sformatf("PRBS-7 %0.0f to %0.0f uA from the dark, tau %0.1f ns", low_ua, high_ua, tau_ns);
-        int earlier_failures = failures;
-        real dark_mv;
-
-        start_dark(draw_uniform(-20.0, 20.0), case_name, dark_mv);
-        pattern_low_ua = low_ua;
-        pattern_swing_ua = high_ua - low_ua;
-        phase = $unsigned($random(seed)) % (2 * PATTERN_BITS);
-        pattern_on = 1'b1;
-        judge_light(dark_mv, 1'b1, case_name);
+        // Icarus gives an empty string for a conditional of two strings, so branch here.
+        if (from_dark) judge_light(dark_mv, 1'b1, case_name);
+        else           judge_light(dark_mv, 1'b1, $sformatf("%s, pattern", case_name));
         pattern_on = 1'b0;
         $display("%s: %0d failures", case_name, failures - earlier_failures);
     endtask
@@ -512,8 +502,8 @@ module frontend_logic_tb;
             pattern_case(0.0, 20.0);
             pattern_case(80.0, 100.0);
             pattern_case(0.0, 100.0);
-            pattern_from_dark(80.0, 100.0);
-            pattern_from_dark(0.0, 100.0);
+            pattern_case(80.0, 100.0, 1'b1);
+            pattern_case(0.0, 100.0, 1'b1);
             floor_case();
             ceiling_case();
             reset_while_tracking();
