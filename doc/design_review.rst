@@ -406,8 +406,10 @@ cases came out of both.
      - AC coupling near 3 MHz, a rectifier pair of 16 instances a side
        after a gain of about 4, and a replica reference.
      - Rows ``los_assert_ua``, ``los_deassert_ua``, ``los_hysteresis_db``
-       and ``los_time_us`` over five samples a corner. Fast samples 2 and
-       4 and slow sample 2 still miss, listed in ``signoff/pending``.
+       and ``los_time_us`` over five samples a corner. At commit ca86351,
+       with the input pair AC-coupled, every tt sample meets them, while
+       four slow samples read 2.70 dB of hysteresis and fast samples 2 to
+       5 miss LOS transitions, listed in ``signoff/pending``.
    * - R28
      - One whole-circuit receiver deck would need about an hour of one core
        at slow.
