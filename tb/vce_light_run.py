@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+# Receiver headroom under steady light
+"""Run tb/vce_light.sp dark and at each steady photocurrent, with the DC code that cancels
+it, and print the largest npn13G2 Vce and Vbc of the receiver at each.
+
+signoff runs this once for each corner as a command bench. Each light level is an ngspice
+run of its own, so the npn13G2 probes read one operating point.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from ngspice_run import compose, figures, simulate, write_spiceinit
+from npn_probes import npn_devices, probe_lines
+
+LABEL = "vce_light_run"
+DECK = "tb/vce_light.sp"
+LEVELS = (("dark", 0.0), ("50ua", 50e-6), ("100ua", 100e-6))
+LIGHT = ("50ua", "100ua")
+DEVICE = re.compile(r"^npn (\S+): vce ([-+0-9.eE]+) V, vbc ([-+0-9.eE]+) V$")
+
+
+def worst_device(output):
+    """Return the name and Vce of the device with the largest Vce in a run's probe lines.
+
+    Every probe line must carry numbers, so a device that printed nan fails the run.
+    """
+    devices = []
+    for line in output.splitlines():
+        if not line.startswith("npn "):
+            continue
+        match = DEVICE.match(line.strip())
+        if not match:
+            raise SystemExit(f"{LABEL}: unreadable probe line: {line}")
+        devices.append((float(match.group(2)), match.group(1)))
+    if not devices:
+        raise SystemExit(f"{LABEL}: a run printed no npn13G2 probe line")
+    vce, name = max(devices)
+    return name, vce
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    write_spiceinit(folder)
+
+    results = {}
+    for name, light in LEVELS:
+        deck, subcircuits = compose(DECK, {"light": f"{light:.6e}"})
+        devices = npn_devices(deck, subcircuits)
+        (folder / "npn_probes.inc").write_text(probe_lines(devices, "the receiver under steady light"))
+        print(f"{LABEL}: {name}, {len(devices)} npn13G2 probed", file=sys.stderr, flush=True)
+        output = simulate(folder, f"vce_light_{name}", deck, LABEL)
+        found = figures(output)
+        for figure in ("vce_max_v", "vbc_max_v", "dc_code", "out_cm_v"):
+            if figure not in found:
+                raise SystemExit(f"{LABEL}: the {name} run printed no {figure}")
+        device, vce = worst_device(output)
+        results[name] = found
+        print(f"{LABEL}: {name}: DC code {found['dc_code']:.0f}, output common mode "
+              f"{found['out_cm_v']:.4f} V, largest Vce {vce:.4f} V at {device}", file=sys.stderr, flush=True)
+        for figure in ("vce_max_v", "vbc_max_v", "dc_code", "out_cm_v", "residual_mv"):
+            if figure in found:
+                print(f"{figure}_{name} = {found[figure]:.6g}")
+
+    print(f"vce_max_v = {max(results[name]['vce_max_v'] for name in LIGHT):.6g}")
+    print(f"vbc_max_v = {max(results[name]['vbc_max_v'] for name in LIGHT):.6g}")
+
+
+if __name__ == "__main__":
+    main()
