@@ -93,8 +93,9 @@ la_outp, la_outn output    limiting amplifier output, LA_OUTP − LA_OUTN
                            positive for light
 los              output    loss of signal on VDDD, high when no signal is
                            detected
-la_hold          input     on VDDD, from the logic: high freezes the limiting
-                           amplifier's offset loop
+la_hold          input     on VDDD, from the logic: high opens the limiting
+                           amplifier's offset loop; a correction reached
+                           before it is not kept
 vcc_la           supply    limiting amplifier and detector supply
 ib_la            input     limiting amplifier bias current, drawn from VCC_LA
 ib_los           input     detector bias current, drawn from VCC_LA
@@ -354,9 +355,10 @@ offset loop from the output back to the first stage's loads holds the output
 centred. LA_HOLD
 (high from the logic in reset, in the search and while the DC loop's fast
 gear steps its code by more than one) ties the two sides of the integrator's
-input together, so the correction is kept while the front end's output is
-off centre by design; the first of the two shunts loads the output with about
-40 kΩ while it holds. The figures come from the block bench ``limiting_amp``
+input together, which stops the loop from following the front end's output
+while it is off centre by design. The correction reached before HOLD is not
+kept: it decays while HOLD is high. The first of the two shunts loads the
+output with about 40 kΩ while it holds. The figures come from the block bench ``limiting_amp``
 (``signoff sim signoff/frontend.toml limiting_amp --corner tt`` and
 ``--corner slow,fast``, commit b4c4966), on schematics, loaded with 100 fF a
 side and 5 kΩ between.
@@ -371,7 +373,7 @@ output swing, mV peak-to-peak         ≥ 400     638      668      597
 offset loop corner, kHz               ≤ 500     195      214      128
 offset loop phase margin, degrees     ≥ 45      81.2     78.7     85.0
 output offset, 5 samples, mV          ≤ 20      5.84     5.36     6.97
-correction's rate under HOLD, ratio   ≤ 0.01    0.00019  0.00007  0.00023
+rate under HOLD, balanced start       ≤ 0.01    0.00019  0.00007  0.00023
 input capacitance a side, fF          ≤ 100     37.2     41.1     32.3
 input resistance between, kΩ                    134      94       193
 power from VCC_LA, mW                 ≤ 20      12.6     11.7     13.5
@@ -380,8 +382,9 @@ largest Vce, V                        ≤ 1.5     1.23     1.25     1.42
 
 The output offset is the largest of five mismatch samples, each taken at the
 end of a transient started 4 mV off balance. The rate under HOLD is that of
-the integrator's outputs over the first microsecond after the same step, with
-HOLD high from the start, against the running loop's (7.2 mV/µs at tt). In
+the integrator's outputs over the first microsecond after the same step, read
+from a balanced start with HOLD high throughout, against the running loop's
+(7.2 mV/µs at tt). It does not show the decay of a settled correction. In
 one mismatch sample in five at tt and at slow the loop measure prints no
 phase margin, which the row, judged without mismatch, does not see. With VCC
 and VCC_LA at opposite ends of their range the largest Vce is 1.420 V

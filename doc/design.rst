@@ -480,7 +480,7 @@ cmp            input      comparator decision, 1 when OUTP is above OUTN
 code[5:0]      output     trim code d5 .. d0 to the trim DAC, 32 in reset
 done           output     high from the end of the search until the next reset
 dc_code[9:0]   output     code r9 .. r0 to the DC DAC, 0 in reset and in the search
-la_hold        output     holds the limiting amplifier's offset loop: high in reset,
+la_hold        output     opens the limiting amplifier's offset loop: high in reset,
                           in the search, and while the fast gear steps dc_code by
                           more than one code
 =============  =========  ======================================================

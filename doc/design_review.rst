@@ -430,3 +430,9 @@ cases came out of both.
      - The faults ``offset_loop_sign`` and ``offset_loop_sign_margin``, and
        the positive-feedback known-answer cases in
        ``tests/test_measure.py``.
+   * - R31
+     - HOLD shunts the integrator, so a settled correction decays while
+       HOLD is high. ``la_hold_ratio`` starts balanced and cannot show it.
+     - medium
+     - The documents say HOLD opens the loop and keeps no correction.
+     - The datasheet's pin table and limiting amplifier section.

@@ -7,8 +7,8 @@ Xfe in vpd outp outn clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 tra
 + ib_cas ib_dac ib_dc frontend
 
 * limiting amplifier and loss-of-signal detector on their own supply
-* LA_HOLD from the logic freezes the limiting amplifier's offset loop during the search and
-* while the DC loop's fast gear moves the output
+* LA_HOLD from the logic opens the limiting amplifier's offset loop during the search and
+* while the DC loop's fast gear moves the output. The correction reached before it decays.
 Xla outp outn la_outp la_outn la_hold vcc_la vddd gnd ib_la limiting_amp
 Xlos outp outn los vcc_la vddd gnd ib_los los_detector
 

@@ -149,7 +149,7 @@ The receiver top has the same ports but outp and outn, and adds these.
 | --- | --- | --- |
 | la_outp, la_outn | output | limiting amplifier output, into 100 fF per side and 5 kΩ between |
 | los | output | loss of signal on VDDD, high when no signal is detected |
-| la_hold | input | from the logic, on VDDD: high freezes the limiting amplifier's offset loop |
+| la_hold | input | from the logic, on VDDD: high opens the limiting amplifier's offset loop; a correction reached before it is not kept |
 | vcc_la | supply | 2.375 V to 2.625 V |
 | ib_la | input | 100 µA bias, drawn from VCC_LA |
 | ib_los | input | 20 µA bias, drawn from VCC_LA |
@@ -161,8 +161,9 @@ reset starts from code 32, and the search takes 79 cycles. The top
 tracking loop `dc_track` (`rtl/dc_track.sv`), which gives dc_code[9:0] for the
 DC DAC at the replica input. dc_code is 0 in reset and during the search, and
 after DONE it follows the comparator. la_hold is high in reset, during the
-search and while the fast gear steps dc_code by more than one code; it freezes
-the limiting amplifier's offset loop while the output is off centre by design. The whole-circuit benches co-simulate
+search and while the fast gear steps dc_code by more than one code; it opens
+the limiting amplifier's offset loop while the output is off centre by design,
+and a correction reached before it is not kept. The whole-circuit benches co-simulate
 the top through its wrapper `rtl/frontend_logic_cosim.sv`.
 
 ## Contents
