@@ -22,6 +22,7 @@ SOURCES = {
     "cal": WITH_CORE,
     "frontend": WITH_CORE,
     "startup": WITH_CORE,
+    "vce_light": WITH_CORE,
     "tia_core": "extraction",
     "model": "model, with the extracted core",
     "logic": "RTL, Icarus",

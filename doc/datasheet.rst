@@ -43,7 +43,7 @@ Block diagram
 Block         Function                                                  Source
 ============= ========================================================= =========================================================
 tia_core      signal and replica TIAs, cascode bias                     ``spice/tia_core.spice``, drawn by ``layout/tia_core.py``
-postamp       npn13G2 differential pair with cascodes                   ``spice/postamp.spice``
+postamp       npn13G2 differential pair with cascodes, common-mode loop ``spice/postamp.spice``
 trim_dac      6-bit binary sg13_hv current DAC                          ``spice/trim_dac.spice``
 dc_dac        10-bit binary sg13_hv pmos DAC into REP_IN                ``spice/dc_dac.spice``
 level_shifter VDDD to VCC shifter of both DACs                          ``spice/level_shifter.spice``
@@ -296,7 +296,10 @@ every fourth cycle at first and then doubles its step every 16 cycles up to
 DC DAC steps 0.118 µA at the low end and reaches 120.6 µA at tt (120.2 µA at
 slow, 120.9 µA at fast), so 100 µA of steady light is cancelled at every
 corner. Code 0 puts no current into REP_IN, so the dark rows of the front end
-do not see the loop. The loop shares the comparator's offset with the trim,
+do not see the loop. As the loop pulls both TIA outputs down under light, the
+post-amplifier's common-mode loop holds OUTP and OUTN at 0.78 VCC, within
+14 mV of their dark level up to 100 µA, so the cascodes and the limiting
+amplifier keep their headroom (row ``vce_light``). The loop shares the comparator's offset with the trim,
 so the centring under light is judged against the trimmed dark level.
 
 The receiver decks are run outside CI, at tt only, by ``make receiver``
@@ -377,7 +380,8 @@ rate under HOLD, balanced start       ≤ 0.01    0.00019  0.00007  0.00023
 input capacitance a side, fF          ≤ 100     37.2     41.1     32.3
 input resistance between, kΩ                    134      94       193
 power from VCC_LA, mW                 ≤ 20      12.6     11.7     13.5
-largest Vce, V                        ≤ 1.5     1.23     1.25     1.42
+largest Vce, block bench, V           ≤ 1.5     1.23     1.25     1.42
+largest Vce under light, V            ≤ 1.5     1.14     1.13     1.22
 ====================================  ========  =======  =======  =======
 
 The output offset is the largest of five mismatch samples, each taken at the
@@ -389,6 +393,13 @@ one mismatch sample in five at tt and at slow the loop measure prints no
 phase margin, which the row, judged without mismatch, does not see. With VCC
 and VCC_LA at opposite ends of their range the largest Vce is 1.420 V
 (``signoff sim signoff/crossings.toml limiting_amp -j 2``, commit b4c4966).
+The row under light is the largest Vce of the amplifier's devices in the
+whole receiver with 50 and 100 µA of steady light cancelled by the DC code
+(``vce_limiting_amp_v`` of the bench ``vce_light``, ``signoff sim
+signoff/frontend.toml vce_light --corner tt,slow,fast``), where the
+post-amplifier's common-mode loop holds the amplifier's input within 14 mV of
+its dark level. At the four crossings of that bench it reaches 1.309 V
+(fast_la_high, ``signoff sim signoff/crossings.toml vce_light``).
 The amplifier's own input noise is not simulated. A hand estimate gives about
 0.17 mV rms at its input, against the front end's 0.75 mV at OUTP − OUTN.
 
@@ -454,8 +465,7 @@ Open items
   Offset calibration). No majority count that fits in 100 cycles closes it.
 * Two of the three receiver decks stop with 'timestep too small' on a 0 to
   100 µA pattern, so the receiver at 50 and 90 µA and its loss-of-signal
-  checks are not characterised; the output common mode rises under light
-  (see Receiver under light).
+  checks are not characterised.
 * The receiver decks run outside CI and at tt only.
 * The loss-of-signal levels miss over mismatch at fast, and in one sample at
   tt and at slow.

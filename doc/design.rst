@@ -428,6 +428,89 @@ extracted wiring capacitance, of which about 504 fF sits on the rsil bodies
 offset, a stretch row, reached 23.8 mV over the fifteen samples on the
 extraction, against 16.1 mV on the schematic before.
 
+Post-amplifier
+--------------
+
+The post-amplifier (``postamp`` in ``spice/postamp.spice``) amplifies
+``tia_out - rep_out`` by about 2 in an npn13G2 pair with 29 Ω of emitter
+degeneration a side and a 95 Ω resistor tail. npn13G2 cascodes with their
+bases on ``vcas`` hold the pair's collectors, and 150 Ω loads under a common
+139 Ω resistor feed OUTP and OUTN. The trim DAC sinks its current from the
+outputs.
+
+Under steady light the DC loop cancels the photocurrent at the replica input,
+so both TIA outputs fall together by the photocurrent times the core's DC
+transimpedance, about 0.17 V at 100 µA. The tail node sits near 0.2 V in the
+dark and loses up to two thirds of its current, and no current source fits in
+that headroom. A common-mode loop therefore holds the outputs. Its amplifier
+compares two thirds of the output common mode, taken through 20 kΩ from each
+output, with 0.52 VCC from a divider of the same resistor, so the output
+common mode settles at 0.78 VCC. An sg13_hv_nmos pair with a pmos mirror
+drives the gate of an sg13_hv_nmos sink at the load top, which takes up the
+current that the tail loses. The set point lies below the loads' own dark
+level at every corner (0.79 to 0.82 VCC), so the sink carries current in the
+dark too and the loop never opens. The sink is a thick-oxide MOS because an
+npn13G2 from the load top to ground would see about 2.2 V of Vce. The noise of
+the amplifier and the sink reaches both outputs alike.
+
+The stage (``postamp_stage``) and the common-mode amplifier
+(``postamp_cm``) are subcircuits of their own inside ``postamp``, so that the
+loop bench can open the loop at the sink's gate.
+
+===========================  =================================  ==========================================================
+Device                       Size                               Reason
+===========================  =================================  ==========================================================
+input pair                   npn13G2, Nx = 4                    9 mA knee covers the 2.2 mA of a fully switched pair
+degeneration                 rppd 29 Ω, w = 10 µm               gain of about 2 with the loads and the next stage
+tail                         rppd 95 Ω, w = 10 µm               2 mA from the 0.2 V tail node
+cascodes                     npn13G2, Nx = 2                    hold the pair's collectors at ``vcas`` − Vbe
+loads                        rppd 150 Ω, w = 4 µm               2 mV a trim code
+common load                  rppd 139 Ω, w = 8 µm               tail and DAC current
+sense resistors              rppd 20 kΩ, w = 0.5 µm, three      two thirds of the common mode, 40 kΩ across the outputs
+reference divider            rppd 24 kΩ over 26 kΩ              0.52 VCC, the same unit as the sense
+bias                         rppd 65 kΩ, sg13_hv_nmos 4/2 µm    about 25 µA from VCC
+amplifier tail               sg13_hv_nmos 8/2 µm                50 µA, 0.4 V above ground at slow
+amplifier pair               sg13_hv_nmos 10/1 µm               its sources stay above the tail's saturation at every corner
+mirror                       sg13_hv_pmos 4/1 µm
+gate capacitor               cap_cmim 26 µm × 26 µm             1 pF, the loop's dominant pole
+sink                         sg13_hv_nmos 20/0.45 µm            up to 2 mA with its gate under 1.5 V
+===========================  =================================  ==========================================================
+
+The loop bench ``tb/blocks/postamp_loop.sp`` (``signoff sim
+signoff/crossings.toml postamp_loop``) drives the real TIA core, with the
+photocurrent cancelled at the replica input as the DC loop does, into a
+post-amplifier whose loop is opened at the sink's gate, and into a closed copy
+on the same outputs. Each copy carries the trim DAC's currents at code 32,
+the next stage and the calibration filter. The opened loop is measured by
+voltage and current injection (``tb/measure/loop.inc``, the same measure as
+the TIA loops), dark and with 100 µA. The closed copy gives the output common
+mode dark and with 100 µA.
+
+============================================  =========================  ==========================
+Figure, every crossing at 0 and 85 C          Worst                      Range
+============================================  =========================  ==========================
+loop phase margin, dark and 100 µA            85.96°, fast_rhigh 0 C     85.96° to 95.97°
+loop unity-gain frequency                                                2.4 to 15.9 MHz
+output common mode, dark to 100 µA            +14.1 mV, slow_hot 85 C    +9.4 to +14.1 mV
+============================================  =========================  ==========================
+
+The figures come from ``signoff sim signoff/crossings.toml postamp_loop`` on
+the working tree that became the commit adding the loop. Without the loop the
+output common mode rose by 0.26 V at fast with 100 µA (2.146 to 2.407 V),
+and the cascodes reached 1.605 V of Vce there and 1.658 V at ss, 2.625 V and
+85 C (``vce_light``, see the design notes).
+
+The whole receiver's headroom under light is the bench ``vce_light``
+(``tb/vce_light.sp`` through ``tb/vce_light_run.py``). It takes the receiver
+to its operating point dark and with 50 and 100 µA of steady photocurrent, at
+trim code 32 with TRACK high and LA_HOLD low. For each light level it
+searches the DC code that brings OUTP − OUTN back to its dark level, one bit
+at a time from the top over ten operating points, as the DC loop would settle,
+and prints the largest Vce and Vbc over every npn13G2 of the receiver, the
+largest Vce of each block, and the code found. The row ``vce_light`` holds the
+largest Vce under light to the specification's 1.5 V at tt, slow and fast,
+and at four crossings in ``signoff/crossings.toml``.
+
 Calibration logic
 -----------------
 

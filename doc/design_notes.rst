@@ -462,15 +462,41 @@ Detector input pair in forward bias
    -j 2``). The four LOS rows stay open.
 
 Output common mode under light
-   Both TIA outputs fall with the photocurrent, and the post-amplifier's
-   resistor tail, which sits at about 0.2 V, loses current. An operating
-   point sweep at tt with the light cancelled at REP_IN (an exploratory
-   deck, not kept) gives an output common mode of 2.007 V dark, 2.034 V at
-   10 µA, 2.143 V at 50 µA and 2.269 V at 100 µA, with the tail at 0.181,
-   0.120 and 0.064 V and the transimpedance at 100 MHz falling from 71.3 to
-   69.6 and 66.4 dBΩ. A current-source tail needs more than the 0.2 V that
-   the core's output level leaves, so this is not mended. The limiting
-   amplifier's first pair, without cascodes, takes the higher common mode.
+   Both TIA outputs fall with the photocurrent once the DC loop cancels it
+   at the replica, and the post-amplifier's resistor tail, which sits at
+   about 0.2 V, loses current. The loads then lifted OUTP and OUTN and the
+   cascodes' Vce with them. The bench ``vce_light`` (``signoff sim
+   signoff/frontend.toml vce_light --corner tt`` and ``--corner
+   slow,fast``, ``signoff sim signoff/crossings.toml vce_light``) read an
+   output common mode of 2.146 V dark and 2.407 V with 100 µA at fast, and
+   the cascode ``xqcasn`` at 1.605 V of Vce there and 1.658 V at
+   slow_hot_high (ss, 2.625 V, 85 C). The limiting amplifier's first tail
+   ``xq1tail`` followed the common mode to 1.571 V at fast and 1.608 V at
+   fast_rhigh, where the common mode reached 2.462 V. The earlier benches had
+   missed it: the whole-circuit bench steps 100 µA for 150 ns without
+   cancelling it, and the post-amplifier bench holds its inputs at the dark
+   level. A current-source tail needs more than the 0.2 V that the core's
+   output level leaves. The fix is a common-mode loop with a sink at the
+   load top (see Post-amplifier in the design document), after two
+   attempts. The first, an npn13G2 pair with resistor loads into a 10 µm
+   sg13_hv_nmos sink, put 1.97 V of Vce on the sense device, whose collector
+   sat on VCC, and held the common mode to about a quarter of its rise
+   (+28 mV at 50 µA at tt). The second gave the sense device a load of its
+   own and a 60 µm sink, but at fast its 130 µA tail dropped 1.95 V on the
+   30 kΩ loads and both devices saturated (Vce 0.02 and 0.15 V), so the
+   common mode rose 130 mV at 50 µA. The third, an sg13_hv_nmos pair with a
+   pmos mirror driving a 20 µm sink, holds the common mode within 14 mV from
+   dark to 100 µA at every crossing, and the largest Vce under light is
+   1.448 V, the core's follower at fast_rhigh. Each attempt ran
+   ``signoff sim signoff/crossings.toml vce_light --corner
+   slow_hot_high,fast,slow,tt`` on a copy of the tree.
+
+Operating point of the stability bench with the common-mode loop
+   With the loop in place the stability bench's first operating point at
+   fast and 0 C failed in gmin and source stepping and in its
+   pseudo-transient (``signoff sim signoff/frontend.toml stb --corner
+   tt,slow,fast``). Node sets on the post-amplifier and its loop, as in the
+   other whole-circuit decks, converge it.
 
 Hold ratio masking a fault
    In the clean-clone CI of commit 65bb977 the fault offset_loop_sign was

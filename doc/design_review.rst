@@ -436,3 +436,9 @@ cases came out of both.
      - medium
      - The documents say HOLD opens the loop and keeps no correction.
      - The datasheet's pin table and limiting amplifier section.
+   * - R43
+     - With 100 µA cancelled at fast the post-amplifier's cascodes reached
+       1.605 V of Vce; the vce row's uncancelled step hid it.
+     - high
+     - A common-mode loop sinks current at the post-amplifier's load top.
+     - Rows ``vce_light`` and ``postamp_cm_margin``.

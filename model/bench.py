@@ -127,8 +127,8 @@ class Circuit:
 
     def postamp(self, inputs):
         """Find each side of the post-amplifier driven from the TIA outputs."""
-        tail = self.net("xfe.xpost.tail")
-        top = self.net("xfe.xpost.top")
+        tail = self.net("xfe.xpost.xstage.tail")
+        top = self.net("xfe.xpost.xstage.top")
         sides = []
         for net in inputs:
             device = self.one([leaf for leaf in self.npn if leaf.nets[1] == net], f"post-amplifier input on {net}")

@@ -13,9 +13,13 @@
 * post-amplifier
 * Without these the cascode emitters start at zero under a base at vcas, and the operating
 * point at ff, 2.375 V and 85 C failed in gmin and source stepping.
-.nodeset v(outp)=1.9 v(outn)=1.9 v(xfe.xpost.top)=2.1
-+ v(xfe.xpost.colp)=0.8 v(xfe.xpost.coln)=0.8
-+ v(xfe.xpost.emp)=0.19 v(xfe.xpost.emn)=0.19 v(xfe.xpost.tail)=0.17
+.nodeset v(outp)=1.9 v(outn)=1.9 v(xfe.xpost.xstage.top)=2.1
++ v(xfe.xpost.xstage.colp)=0.8 v(xfe.xpost.xstage.coln)=0.8
++ v(xfe.xpost.xstage.emp)=0.19 v(xfe.xpost.xstage.emn)=0.19 v(xfe.xpost.xstage.tail)=0.17
+
+* post-amplifier's common-mode loop near its balance
+.nodeset v(xfe.xpost.cm_gate)=0.95 v(xfe.xpost.xcm.cm_sense)={0.52*vdd} v(xfe.xpost.xcm.cm_ref)={0.52*vdd}
++ v(xfe.xpost.xcm.cm_source)=0.45 v(xfe.xpost.xcm.cm_mirror)={vdd-1.2} v(xfe.xpost.xcm.cm_bias)=1.0
 
 * calibration filter
 * The tracking capacitors' bottom plates start at ground and the filter outputs at the

@@ -14,9 +14,13 @@
 * post-amplifier
 * Without these the cascode emitters start at zero under a base at vcas, and the operating
 * point at ff, 2.375 V and 85 C failed in gmin and source stepping.
-.nodeset v(xrx.outp)=1.9 v(xrx.outn)=1.9 v(xrx.xfe.xpost.top)=2.1
-+ v(xrx.xfe.xpost.colp)=0.8 v(xrx.xfe.xpost.coln)=0.8
-+ v(xrx.xfe.xpost.emp)=0.19 v(xrx.xfe.xpost.emn)=0.19 v(xrx.xfe.xpost.tail)=0.17
+.nodeset v(xrx.outp)=1.9 v(xrx.outn)=1.9 v(xrx.xfe.xpost.xstage.top)=2.1
++ v(xrx.xfe.xpost.xstage.colp)=0.8 v(xrx.xfe.xpost.xstage.coln)=0.8
++ v(xrx.xfe.xpost.xstage.emp)=0.19 v(xrx.xfe.xpost.xstage.emn)=0.19 v(xrx.xfe.xpost.xstage.tail)=0.17
+
+* post-amplifier's common-mode loop near its balance
+.nodeset v(xrx.xfe.xpost.cm_gate)=0.95 v(xrx.xfe.xpost.xcm.cm_sense)={0.52*vdd} v(xrx.xfe.xpost.xcm.cm_ref)={0.52*vdd}
++ v(xrx.xfe.xpost.xcm.cm_source)=0.45 v(xrx.xfe.xpost.xcm.cm_mirror)={vdd-1.2} v(xrx.xfe.xpost.xcm.cm_bias)=1.0
 
 * calibration filter, as in tb/frontend_nodeset.inc
 .nodeset v(xrx.xfe.sense_p)=1.9 v(xrx.xfe.sense_n)=1.9 v(xrx.xfe.xfilter.trackp)=0 v(xrx.xfe.xfilter.trackn)=0

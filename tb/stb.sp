@@ -28,6 +28,14 @@ Cw_sense_n sense_n 0 6f
 + v(xcore.xreplica.x)=1.9 v(xcore.xreplica.c1)=0.9 v(xcore.xreplica.c3)=1.8 v(xcore.xreplica.f)=0.8
 + v(xcore.d1)=0.9 v(xcore.d2)=0.15
 
+* post-amplifier and its common-mode loop
+* Without these the operating point at ff, 2.625 V and 0 C failed in gmin and source stepping
+* and in its pseudo-transient.
+.nodeset v(outp)=1.9 v(outn)=1.9 v(xpost.xstage.top)=2.1 v(xpost.xstage.colp)=0.8 v(xpost.xstage.coln)=0.8
++ v(xpost.xstage.emp)=0.19 v(xpost.xstage.emn)=0.19 v(xpost.xstage.tail)=0.17
+.nodeset v(xpost.cm_gate)=0.95 v(xpost.xcm.cm_sense)={0.52*vdd} v(xpost.xcm.cm_ref)={0.52*vdd}
++ v(xpost.xcm.cm_source)=0.45 v(xpost.xcm.cm_mirror)={vdd-1.2} v(xpost.xcm.cm_bias)=1.0
+
 .control
 set num_threads=1
 ac dec 40 1e5 50e9
@@ -36,5 +44,15 @@ alterparam ia = 1
 reset
 ac dec 40 1e5 50e9
 .endc
+
+* margin of each loop, then the worse
+.control
+set loop = sig
+.endc
+.include $ROOT/tb/measure/loop.inc
+.control
+set loop = rep
+.endc
+.include $ROOT/tb/measure/loop.inc
 .include $ROOT/tb/measure/stb.inc
 .end

@@ -19,26 +19,45 @@ LABEL = "vce_light_run"
 DECK = "tb/vce_light.sp"
 LEVELS = (("dark", 0.0), ("50ua", 50e-6), ("100ua", 100e-6))
 LIGHT = ("50ua", "100ua")
+BLOCKS = (("core", "xrx.xfe.xcore."), ("postamp", "xrx.xfe.xpost."), ("limiting_amp", "xrx.xla."),
+          ("los_detector", "xrx.xlos."))
 DEVICE = re.compile(r"^npn (\S+): vce ([-+0-9.eE]+) V, vbc ([-+0-9.eE]+) V$")
 
 
-def worst_device(output):
-    """Return the name and Vce of the device with the largest Vce in a run's probe lines.
+def device_vce(output):
+    """Return {device: Vce} from a run's probe lines.
 
     Every probe line must carry numbers, so a device that printed nan fails the run.
     """
-    devices = []
+    devices = {}
     for line in output.splitlines():
         if not line.startswith("npn "):
             continue
         match = DEVICE.match(line.strip())
         if not match:
             raise SystemExit(f"{LABEL}: unreadable probe line: {line}")
-        devices.append((float(match.group(2)), match.group(1)))
+        devices[match.group(1)] = float(match.group(2))
     if not devices:
         raise SystemExit(f"{LABEL}: a run printed no npn13G2 probe line")
-    vce, name = max(devices)
-    return name, vce
+    return devices
+
+
+def worst_device(output):
+    """Return the name and Vce of the device with the largest Vce in a run's probe lines."""
+    devices = device_vce(output)
+    name = max(devices, key=devices.get)
+    return name, devices[name]
+
+
+def block_vce(devices):
+    """Return {block: largest Vce} for the receiver's blocks, failing on a block with no device."""
+    found = {}
+    for block, prefix in BLOCKS:
+        values = [vce for name, vce in devices.items() if name.startswith(prefix)]
+        if not values:
+            raise SystemExit(f"{LABEL}: no npn13G2 probed in {block} ({prefix})")
+        found[block] = max(values)
+    return found
 
 
 def main():
@@ -46,6 +65,7 @@ def main():
     write_spiceinit(folder)
 
     results = {}
+    blocks = {}
     for name, light in LEVELS:
         deck, subcircuits = compose(DECK, {"light": f"{light:.6e}"})
         devices = npn_devices(deck, subcircuits)
@@ -58,6 +78,9 @@ def main():
                 raise SystemExit(f"{LABEL}: the {name} run printed no {figure}")
         device, vce = worst_device(output)
         results[name] = found
+        if name in LIGHT:
+            for block, value in block_vce(device_vce(output)).items():
+                blocks[block] = max(value, blocks.get(block, value))
         print(f"{LABEL}: {name}: DC code {found['dc_code']:.0f}, output common mode "
               f"{found['out_cm_v']:.4f} V, largest Vce {vce:.4f} V at {device}", file=sys.stderr, flush=True)
         for figure in ("vce_max_v", "vbc_max_v", "dc_code", "out_cm_v", "residual_mv"):
@@ -66,6 +89,8 @@ def main():
 
     print(f"vce_max_v = {max(results[name]['vce_max_v'] for name in LIGHT):.6g}")
     print(f"vbc_max_v = {max(results[name]['vbc_max_v'] for name in LIGHT):.6g}")
+    for block, value in blocks.items():
+        print(f"vce_{block}_v = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -99,6 +99,6 @@ def test_frontend_nodesets_name_extracted_nets():
     deck_text = (ROOT / "tb" / "ac.sp").read_text()
     subcircuits = read_subcircuits([deck_text, extracted.read_text()] + [path.read_text() for path in cells])
     names = re.findall(r"v\(([^)]+)\)", (ROOT / "tb" / "frontend_nodeset.inc").read_text())
-    assert len(names) == 28
+    assert len(names) == 34
     for name in names:
         assert resolve_net(name, deck_text, subcircuits) == name.lower(), name

@@ -1,7 +1,7 @@
 # Worst device of the light bench's probe lines
 import pytest
 
-from vce_light_run import worst_device
+from vce_light_run import block_vce, worst_device
 
 LINES = {
     "xrx.xfe.xpost.xqcasn": "npn xrx.xfe.xpost.xqcasn: vce 1.4210 V, vbc 0.1800 V",
@@ -25,3 +25,14 @@ def test_worst_device_reads_vce_not_vbc():
 def test_no_probe_line_fails(output):
     with pytest.raises(SystemExit):
         worst_device(output)
+
+
+def test_block_maxima():
+    devices = {"xrx.xfe.xcore.xsignal_xq3": 1.30, "xrx.xfe.xpost.xstage.xqcasn": 1.42,
+               "xrx.xfe.xpost.xstage.xqcasp": 1.44, "xrx.xla.xgain.xq1tail": 1.39, "xrx.xlos.xq1": 0.9}
+    assert block_vce(devices) == {"core": 1.30, "postamp": 1.44, "limiting_amp": 1.39, "los_detector": 0.9}
+
+
+def test_block_without_device_fails():
+    with pytest.raises(SystemExit):
+        block_vce({"xrx.xfe.xcore.xsignal_xq3": 1.30, "xrx.xla.xgain.xq1tail": 1.39})

@@ -29,8 +29,8 @@ rsrcn tia_src inn 20
 + v(xcore.xsignal.x)=1.9 v(xcore.xsignal.c1)=0.9 v(xcore.xsignal.c3)=1.8 v(xcore.xsignal.f)=0.8
 + v(xcore.xreplica.x)=1.9 v(xcore.xreplica.c1)=0.9 v(xcore.xreplica.c3)=1.8 v(xcore.xreplica.f)=0.8
 + v(xcore.d1)=0.9 v(xcore.d2)=0.15
-.nodeset v(outp)=1.9 v(outn)=1.9 v(xdut.top)=2.1 v(xdut.colp)=0.8 v(xdut.coln)=0.8
-+ v(xdut.emp)=0.19 v(xdut.emn)=0.19 v(xdut.tail)=0.17
+.nodeset v(outp)=1.9 v(outn)=1.9 v(xdut.xstage.top)=2.1 v(xdut.xstage.colp)=0.8 v(xdut.xstage.coln)=0.8
++ v(xdut.xstage.emp)=0.19 v(xdut.xstage.emn)=0.19 v(xdut.xstage.tail)=0.17
 
 xdut inp inn outp outn vcas vcc 0 postamp
 
@@ -85,15 +85,15 @@ foreach photo 100e-9 100e-6
     op
     echo "postamp: photocurrent $photo A, ioutp $dacp A, outp $&v(outp) V, outn $&v(outn) V"
     let vce = vector(4)
-    let vce[0] = v(outp) - v(xdut.colp)
-    let vce[1] = v(outn) - v(xdut.coln)
-    let vce[2] = v(xdut.colp) - v(xdut.emn)
-    let vce[3] = v(xdut.coln) - v(xdut.emp)
+    let vce[0] = v(outp) - v(xdut.xstage.colp)
+    let vce[1] = v(outn) - v(xdut.xstage.coln)
+    let vce[2] = v(xdut.xstage.colp) - v(xdut.xstage.emn)
+    let vce[3] = v(xdut.xstage.coln) - v(xdut.xstage.emp)
     let vbc = vector(4)
     let vbc[0] = v(vcas) - v(outp)
     let vbc[1] = v(vcas) - v(outn)
-    let vbc[2] = v(inn) - v(xdut.colp)
-    let vbc[3] = v(inp) - v(xdut.coln)
+    let vbc[2] = v(inn) - v(xdut.xstage.colp)
+    let vbc[3] = v(inp) - v(xdut.xstage.coln)
     print vce vbc
     let worst = vecmax(vce)
     if worst gt $vce_max

@@ -47,5 +47,13 @@ alterparam ia = 1
 reset
 ac dec 100 1e3 1e11
 .endc
+.control
+set loop = sig
+.endc
+.include $ROOT/tb/measure/loop.inc
+.control
+set loop = rep
+.endc
+.include $ROOT/tb/measure/loop.inc
 .include $ROOT/tb/measure/stb.inc
 .end
