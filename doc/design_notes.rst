@@ -581,6 +581,17 @@ Receiver decks on stale logic
    that copy). A first version of the copy left ``ib_la`` and ``ib_los``
    without a DC path and crashed ngspice with a segmentation fault.
 
+Include paths under a folder with a space
+   The README's ``make`` in a clone under ``/tmp/New User5/Clone`` stopped
+   at "Could not find include file /tmp/New": the command benches wrote the
+   cell netlist's include as an absolute path, which ngspice splits at the
+   space, and signoff refused the plain decks' ``.include $ROOT/...`` lines
+   there. The decks now name their includes relative to the project's root,
+   which signoff inlines into a plain deck and ``tb/ngspice_run.py`` inlines
+   into a command bench's deck, and the netlist's include is taken relative
+   to the run folder, where signoff writes it. The co-simulation and model
+   tests run from a folder whose name holds a space.
+
 Fast gear hunting behind the slower filter
    With the tracking capacitors, single fast steps every cycle crossed a
    residual of two or three codes only after four or five steps, because a

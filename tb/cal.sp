@@ -1,11 +1,11 @@
 Front end offset calibration
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/spice/frontend.spice
-.include $ROOT/tb/frontend_bench.inc
-.include $ROOT/tb/frontend_nodeset.inc
-.include $ROOT/tb/cosim_nodeset.inc
-.include $ROOT/tb/cal_schedule.inc
-.include $ROOT/tb/cosim.sp
+.include spice/frontend.spice
+.include tb/frontend_bench.inc
+.include tb/frontend_nodeset.inc
+.include tb/cosim_nodeset.inc
+.include tb/cal_schedule.inc
+.include tb/cosim.sp
 
 * reset from the bench, once for each calibration, released off the clock edges
 Vreset reset_source 0 pwl(0 0 {t_release} 0 {t_release + 1n} {vddd}
@@ -35,5 +35,5 @@ set num_threads=1
 tran 1n $&t_stop 0 0.5n
 let residual = v(xfe.sense_p) - v(xfe.sense_n)
 .endc
-.include $ROOT/tb/measure/cal.inc
+.include tb/measure/cal.inc
 .end

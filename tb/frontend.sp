@@ -1,12 +1,12 @@
 Front end whole-circuit run
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/spice/frontend.spice
-.include $ROOT/tb/frontend_bench.inc
-.include $ROOT/tb/frontend_nodeset.inc
-.include $ROOT/tb/cosim_nodeset.inc
-.include $ROOT/tb/frontend_schedule.inc
-.include $ROOT/tb/prbs7.inc
-.include $ROOT/tb/cosim.sp
+.include spice/frontend.spice
+.include tb/frontend_bench.inc
+.include tb/frontend_nodeset.inc
+.include tb/cosim_nodeset.inc
+.include tb/frontend_schedule.inc
+.include tb/prbs7.inc
+.include tb/cosim.sp
 .include npn_nodes.inc
 
 * reset from the bench twice, released off the clock edges
@@ -18,7 +18,7 @@ Rreset reset_source rst_n 50
 Xpattern vcc pd_inner prbs7_current amplitude=20u start={t_pattern}
 Istep vcc pd_inner pwl(0 0 {t_step} 0 {t_step + 100p} 100u)
 
-.include $ROOT/tb/noise_sources.inc
+.include tb/noise_sources.inc
 Xnoise vcc pd_inner xfe.sense_p xfe.sense_n bench_noise
 
 Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 track vcc vddd 0
@@ -33,5 +33,5 @@ save i(vvcc) i(vvddd) $npn_nodes
 tran 0.1n $&t_stop 0 0.2n
 .endc
 .include npn_probes.inc
-.include $ROOT/tb/measure/frontend.inc
+.include tb/measure/frontend.inc
 .end

@@ -1,5 +1,5 @@
 * Front end bench surroundings
-.include $ROOT/tb/bench_sources.inc
+.include tb/bench_sources.inc
 
 * next stage's input on each output
 Cload_p outp 0 100f

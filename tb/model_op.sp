@@ -1,9 +1,9 @@
 Front end operating point and transimpedance for the noise model
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/spice/frontend.spice
-.include $ROOT/tb/frontend_bench.inc
-.include $ROOT/tb/frontend_nodeset.inc
-.include $ROOT/tb/fixed_code.inc
+.include spice/frontend.spice
+.include tb/frontend_bench.inc
+.include tb/frontend_nodeset.inc
+.include tb/fixed_code.inc
 
 * photocurrent source, the transimpedance input
 Iphoto vcc pd_inner dc 0 ac 1

@@ -57,15 +57,32 @@ def figures(output):
 
 
 def inline(path):
-    """Return a file's text with its project includes inlined and $ROOT and $PDK_ROOT resolved."""
+    """Return a file's text with its project includes inlined and $PDK_ROOT resolved.
+
+    A project include names its file relative to the project's root, and its text takes
+    the include's place, because ngspice splits an include path at a space and the
+    project may sit under a folder whose name holds one. Any other include is kept.
+    """
     lines = []
     for line in Path(path).read_text().splitlines():
         words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
-            lines.append(inline(ROOT / words[1][len("$ROOT/"):]))
+        if len(words) == 2 and words[0].lower() == ".include" and (ROOT / words[1]).is_file():
+            lines.append(inline(ROOT / words[1]))
             continue
-        lines.append(line.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk")))
+        lines.append(line.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk")))
     return "\n".join(lines)
+
+
+def netlist_include(netlist, folder):
+    """Return the include of the cell netlist for a deck that runs in FOLDER, or fail.
+
+    The path is taken relative to the folder, where signoff writes the netlist, so that
+    no folder above it can put a space into the include.
+    """
+    relative = os.path.relpath(netlist, folder)
+    if any(character.isspace() for character in relative):
+        raise SystemExit(f"ngspice_run: the netlist {netlist} lies on a path with a space, relative to {folder}")
+    return f".include {relative}"
 
 
 def compose(deck, params):
@@ -79,7 +96,7 @@ def compose(deck, params):
     title, body = inline(ROOT / deck).split("\n", 1)
     subcircuits = read_subcircuits([body, Path(netlist).read_text()])
     body = resolve_nodesets(body, body, subcircuits)
-    lines = [title, header, f".include {netlist}"]
+    lines = [title, header, netlist_include(netlist, os.environ["SIGNOFF_DIR"])]
     lines += [f".param {name} = {value}" for name, value in params.items()]
     return "\n".join(lines + [body]), subcircuits
 

@@ -1,5 +1,5 @@
 * Receiver bench surroundings
-.include $ROOT/tb/bench_sources.inc
+.include tb/bench_sources.inc
 
 * limiting amplifier and detector supply and biases, drawn from VCC_LA
 Vvcc_la vcc_la 0 {vcc_la}

@@ -1,13 +1,13 @@
 Receiver dark calibration, repeated reset and 0 to 20 uA
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/spice/frontend.spice
-.include $ROOT/spice/receiver.spice
-.include $ROOT/tb/receiver_bench.inc
-.include $ROOT/tb/receiver_nodeset.inc
-.include $ROOT/tb/receiver_schedule.inc
-.include $ROOT/tb/prbs7.inc
-.include $ROOT/tb/cosim.sp
-.include $ROOT/tb/noise_sources.inc
+.include spice/frontend.spice
+.include spice/receiver.spice
+.include tb/receiver_bench.inc
+.include tb/receiver_nodeset.inc
+.include tb/receiver_schedule.inc
+.include tb/prbs7.inc
+.include tb/cosim.sp
+.include tb/noise_sources.inc
 .include npn_nodes.inc
 
 * schedule: two calibrations, the dark level, steady light and its pattern, then 100 uA
@@ -68,5 +68,5 @@ let outp = v(xrx.outp)
 let outn = v(xrx.outn)
 .endc
 .include npn_probes.inc
-.include $ROOT/tb/measure/receiver.inc
+.include tb/measure/receiver.inc
 .end

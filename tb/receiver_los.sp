@@ -1,13 +1,13 @@
 Receiver loss of signal: 0 to 100 uA, dark, then 0 to 5 uA
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/spice/frontend.spice
-.include $ROOT/spice/receiver.spice
-.include $ROOT/tb/receiver_bench.inc
-.include $ROOT/tb/receiver_nodeset.inc
-.include $ROOT/tb/receiver_schedule.inc
-.include $ROOT/tb/prbs7.inc
-.include $ROOT/tb/cosim.sp
-.include $ROOT/tb/noise_sources.inc
+.include spice/frontend.spice
+.include spice/receiver.spice
+.include tb/receiver_bench.inc
+.include tb/receiver_nodeset.inc
+.include tb/receiver_schedule.inc
+.include tb/prbs7.inc
+.include tb/cosim.sp
+.include tb/noise_sources.inc
 .include npn_nodes.inc
 
 * schedule: one calibration and the dark level; 0 to 100 uA until the loop has centred it and
@@ -130,5 +130,5 @@ let outp = v(xrx.outp)
 let outn = v(xrx.outn)
 .endc
 .include npn_probes.inc
-.include $ROOT/tb/measure/receiver.inc
+.include tb/measure/receiver.inc
 .end

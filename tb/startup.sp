@@ -1,7 +1,7 @@
 Front end start-up from zero supplies
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/spice/frontend.spice
-.include $ROOT/tb/frontend_nodeset.inc
+.include spice/frontend.spice
+.include tb/frontend_nodeset.inc
 
 .param t_ramp = 1u
 .param t_stop = 3u
@@ -73,5 +73,5 @@ op
 * A first step of 1 ns stalled the self-heating npn13G2 at slow and 85 C, so the step is 0.1 ns.
 tran 0.1n $&t_stop 0 1n uic
 .endc
-.include $ROOT/tb/measure/startup.inc
+.include tb/measure/startup.inc
 .end

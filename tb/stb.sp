@@ -1,7 +1,7 @@
 TIA loop stability
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/tb/frontend_bench.inc
-.include $ROOT/tb/fixed_code.inc
+.include tb/frontend_bench.inc
+.include tb/fixed_code.inc
 .param va = 1
 .param ia = 0
 
@@ -49,10 +49,10 @@ ac dec 40 1e5 50e9
 .control
 set loop = sig
 .endc
-.include $ROOT/tb/measure/loop.inc
+.include tb/measure/loop.inc
 .control
 set loop = rep
 .endc
-.include $ROOT/tb/measure/loop.inc
-.include $ROOT/tb/measure/stb.inc
+.include tb/measure/loop.inc
+.include tb/measure/stb.inc
 .end

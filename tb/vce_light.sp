@@ -1,10 +1,10 @@
 Receiver headroom under steady light cancelled by the DC code
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/spice/frontend.spice
-.include $ROOT/spice/receiver.spice
-.include $ROOT/tb/receiver_bench.inc
-.include $ROOT/tb/receiver_nodeset.inc
-.include $ROOT/tb/fixed_code.inc
+.include spice/frontend.spice
+.include spice/receiver.spice
+.include tb/receiver_bench.inc
+.include tb/receiver_nodeset.inc
+.include tb/fixed_code.inc
 
 * steady photocurrent beside the dark current, given by the bench command
 Ilight vcc pd_inner dc {light}

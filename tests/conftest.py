@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tb"))
 
-from ngspice_run import failed, figures, write_spiceinit  # noqa: E402
+from ngspice_run import failed, figures, inline, write_spiceinit  # noqa: E402
 KIT_CORNER = [
     ".lib {models}/cornerMOSlv.lib mos_tt",
     ".lib {models}/cornerMOShv.lib mos_tt",
@@ -44,8 +44,8 @@ def _set_params(text, params):
 
 
 def run_deck(name, tmp_path, params=None, kit=False):
-    """Run tests/cases/NAME with $ROOT resolved, optional .param values and the kit models."""
-    text = (CASES / name).read_text().replace("$ROOT", str(ROOT))
+    """Run tests/cases/NAME with its project includes inlined, optional .param values and the kit models."""
+    text = inline(CASES / name)
     text = _set_params(text, params or {})
     if kit:
         pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"

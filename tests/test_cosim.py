@@ -14,7 +14,7 @@ import ngspice_run  # noqa: E402
 def run_search(folder, cmp_level):
     """Run the co-simulation case in folder with cmp held at cmp_level and return its figures."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    text = (CASES / "cosim_search.sp").read_text().replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", pdk)
+    text = ngspice_run.inline(CASES / "cosim_search.sp")
     text = text.replace(".param cmp_level = 1", f".param cmp_level = {cmp_level}")
     models = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     header = "\n".join(line.format(models=models) for line in KIT_CORNER)
@@ -27,7 +27,7 @@ def run_search(folder, cmp_level):
 
 @pytest.fixture
 def capital_folder(tmp_path):
-    folder = tmp_path / "Clone" / "Run"
+    folder = tmp_path / "New Clone" / "Run"
     folder.mkdir(parents=True)
     ngspice_run.write_spiceinit(folder)
     return folder
@@ -55,3 +55,16 @@ def test_missing_logic_stops_at_once(capital_folder):
 def test_stage_without_build_fails(tmp_path):
     with pytest.raises(SystemExit, match="no compiled logic"):
         ngspice_run.stage_logic(tmp_path, root=tmp_path)
+
+
+# the cell netlist's include, from a folder whose path holds a space
+
+def test_netlist_include_is_relative(tmp_path):
+    folder = tmp_path / "New Clone" / "Run"
+    assert ngspice_run.netlist_include(folder / "cells.spice", folder) == ".include cells.spice"
+
+
+def test_netlist_include_through_a_space_fails(tmp_path):
+    folder = tmp_path / "Run"
+    with pytest.raises(SystemExit, match="space"):
+        ngspice_run.netlist_include(tmp_path / "Other Folder" / "cells.spice", folder)

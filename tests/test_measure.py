@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT, run_deck, run_text
+from conftest import CASES, ROOT, inline, run_deck, run_text
 
 BOLTZMANN = 1.380649e-23
 
@@ -365,7 +365,7 @@ def test_receiver_without_done_counts(tmp_path):
 
 
 def test_receiver_missing_output_fails(tmp_path):
-    text = (CASES / "receiver_synthetic.sp").read_text().replace("$ROOT", str(ROOT))
+    text = inline(CASES / "receiver_synthetic.sp")
     text = text.replace("Blan la_outn 0", "Blan la_outn_elsewhere 0")
     run = run_text("receiver_missing.sp", text, tmp_path)
     # the bench command fails a run on its first error line, whatever was printed after it

@@ -201,6 +201,8 @@ def test_window_sigma_of_white_noise():
 # the bench on the extracted core at tt
 
 def bench_environment(tmp_path, netlist):
+    tmp_path = tmp_path / "New Clone"
+    tmp_path.mkdir()
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     models = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/models"
     header = [line.format(models=models) for line in KIT_CORNER]

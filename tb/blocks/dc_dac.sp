@@ -56,7 +56,7 @@ dc vindex 0 20 1
 let codes = v(code)
 let current = -i(vmeter)
 .endc
-.include $ROOT/tb/measure/dc_dac.inc
+.include tb/measure/dc_dac.inc
 
 .control
 * capacitance at the replica input, all bits clear and all set

@@ -196,5 +196,5 @@ tran 1n 3u 0 20n
 set la_hold_plot = $curplot
 let la_fb = v(xdut.fbp) - v(xdut.fbn)
 .endc
-.include $ROOT/tb/measure/limiting_amp.inc
+.include tb/measure/limiting_amp.inc
 .end

@@ -1,6 +1,6 @@
 LOS detector block bench
-.include $ROOT/tb/prbs7_unit.inc
-.include $ROOT/tb/los_schedule.inc
+.include tb/prbs7_unit.inc
+.include tb/los_schedule.inc
 .include npn_nodes.inc
 
 * supplies
@@ -99,5 +99,5 @@ save v(los) v(vddd) v(vcc_la) i(vvcc_la) v(xdut.average) v(xdut.rect_ref) $npn_n
 tran 100p $&t_stop 0 100p
 .endc
 .include npn_probes.inc
-.include $ROOT/tb/measure/los.inc
+.include tb/measure/los.inc
 .end

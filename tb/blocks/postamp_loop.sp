@@ -72,7 +72,7 @@ alterparam ia = 1
 reset
 ac dec 40 1e3 1e11
 .endc
-.include $ROOT/tb/measure/loop.inc
+.include tb/measure/loop.inc
 .control
 if $?margin_cm
   set margin_dark = $margin_cm
@@ -96,7 +96,7 @@ alterparam ia = 1
 reset
 ac dec 40 1e3 1e11
 .endc
-.include $ROOT/tb/measure/loop.inc
+.include tb/measure/loop.inc
 .control
 if $?margin_dark & $?margin_cm
   let margin_cm_deg = $margin_dark

@@ -7,5 +7,5 @@ ac dec 200 1e6 1e11
 let zt = v(in)
 let zo = v(in)
 .endc
-.include $ROOT/tb/measure/ac.inc
+.include tb/measure/ac.inc
 .end

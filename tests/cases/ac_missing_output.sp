@@ -6,5 +6,5 @@ Cload in 0 1p
 ac dec 100 1e6 1e11
 let zt = v(in)
 .endc
-.include $ROOT/tb/measure/ac.inc
+.include tb/measure/ac.inc
 .end

@@ -14,5 +14,5 @@ ac dec 400 1e6 1e11
 let zt = v(in)
 let zo = v(out)
 .endc
-.include $ROOT/tb/measure/ac.inc
+.include tb/measure/ac.inc
 .end

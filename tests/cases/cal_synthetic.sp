@@ -1,6 +1,6 @@
 Synthetic waveforms of a calibration run
 * Ideal sources draw the digital and output waveforms that the calibration bench reads.
-.include $ROOT/tb/cal_schedule.inc
+.include tb/cal_schedule.inc
 .param swap = 0
 .param done_present = 1
 .param t_done = {t_release + 78.5 * t_clk}
@@ -26,5 +26,5 @@ Boutn outn 0 v=1.9 - (time < t_release + 20n ? 11.5m : -1.5m)
 tran 1n $&t_stop
 let residual = v(outp) - v(outn)
 .endc
-.include $ROOT/tb/measure/cal.inc
+.include tb/measure/cal.inc
 .end

@@ -4,7 +4,7 @@ Search logic through the co-simulation include
 .param vddd = 1.2
 .param cmp_level = 1
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/tb/cosim.sp
+.include tb/cosim.sp
 
 Vvddd vddd 0 {vddd}
 Vclock clk 0 pulse(0 {vddd} 25n 1n 1n 24n 50n)

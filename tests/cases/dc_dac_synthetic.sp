@@ -27,5 +27,5 @@ if codes_given lt 21
   let current = current[0,19]
 end
 .endc
-.include $ROOT/tb/measure/dc_dac.inc
+.include tb/measure/dc_dac.inc
 .end

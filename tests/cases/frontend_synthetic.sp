@@ -1,7 +1,7 @@
 Synthetic waveforms of a frontend run
 * Ideal sources draw the digital and output waveforms that the frontend bench reads.
-.include $ROOT/tb/frontend_schedule.inc
-.include $ROOT/tb/prbs7.inc
+.include tb/frontend_schedule.inc
+.include tb/prbs7.inc
 .param polarity = 1
 .param done_second = 1
 .param late_cycles = 0
@@ -39,5 +39,5 @@ Boutn outn 0 v=1.9 - 1m - v(diff) / 2
 .control
 tran 0.1n $&t_stop
 .endc
-.include $ROOT/tb/measure/frontend.inc
+.include tb/measure/frontend.inc
 .end

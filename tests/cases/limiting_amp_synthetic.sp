@@ -105,5 +105,5 @@ tran 10n 3u
 set la_hold_plot = $curplot
 let la_fb = v(held)
 .endc
-.include $ROOT/tb/measure/limiting_amp.inc
+.include tb/measure/limiting_amp.inc
 .end

@@ -34,5 +34,5 @@ Blos los 0 v = 1.2 * (invert + (1 - 2 * invert) * v(state))
 let down_steps = 3
 tran 1n $&t_stop
 .endc
-.include $ROOT/tb/measure/los.inc
+.include tb/measure/los.inc
 .end

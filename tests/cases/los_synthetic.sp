@@ -35,5 +35,5 @@ compose step_ua values 3 2 1 2 3
 let down_steps = 3
 tran 1n $&t_stop
 .endc
-.include $ROOT/tb/measure/los.inc
+.include tb/measure/los.inc
 .end

@@ -10,5 +10,5 @@ let resistance = 1 / abs(i(vtest))
 echo "resistance_ohm = $&resistance"
 noise v(in) Iin dec 50 1e6 1e9
 .endc
-.include $ROOT/tb/measure/noise.inc
+.include tb/measure/noise.inc
 .end

@@ -4,5 +4,5 @@ Rload in 0 1k
 .control
 noise v(in) Iin dec 50 1e6 2e9
 .endc
-.include $ROOT/tb/measure/noise.inc
+.include tb/measure/noise.inc
 .end

@@ -3,8 +3,8 @@ Synthetic waveforms of a receiver run
 * code 37, a dark level of -0.5 mV, steady light whose output settles to the dark level with
 * time constant tau, a pattern centred centring above it, and a limiting amplifier output of
 * +-0.2 V that follows the pattern with a latency, inverted when polarity is -1.
-.include $ROOT/tb/receiver_schedule.inc
-.include $ROOT/tb/prbs7.inc
+.include tb/receiver_schedule.inc
+.include tb/prbs7.inc
 .param tau = 0.3u
 .param light_step = 50m
 .param centring = 1m
@@ -65,5 +65,5 @@ set los_checks = ( 1 )
 let outp = v(outp_node)
 let outn = v(outn_node)
 .endc
-.include $ROOT/tb/measure/receiver.inc
+.include tb/measure/receiver.inc
 .end

@@ -15,5 +15,5 @@ set settle_nodes = ( glitch first )
 op
 tran 0.1n 3u 0 1n uic
 .endc
-.include $ROOT/tb/measure/startup.inc
+.include tb/measure/startup.inc
 .end

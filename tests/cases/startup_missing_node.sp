@@ -9,5 +9,5 @@ set settle_nodes = ( first absent )
 op
 tran 0.1n 3u 0 1n uic
 .endc
-.include $ROOT/tb/measure/startup.inc
+.include tb/measure/startup.inc
 .end

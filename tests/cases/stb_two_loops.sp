@@ -50,10 +50,10 @@ ac dec 100 1e3 1e11
 .control
 set loop = sig
 .endc
-.include $ROOT/tb/measure/loop.inc
+.include tb/measure/loop.inc
 .control
 set loop = rep
 .endc
-.include $ROOT/tb/measure/loop.inc
-.include $ROOT/tb/measure/stb.inc
+.include tb/measure/loop.inc
+.include tb/measure/stb.inc
 .end

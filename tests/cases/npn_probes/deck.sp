@@ -1,5 +1,5 @@
 Probe generator case
-.include $ROOT/tests/cases/npn_probes/cells.spice
+.include tests/cases/npn_probes/cells.spice
 .include nodes.inc
 .param vc1 = 1.4
 .param vc2 = 1.2
