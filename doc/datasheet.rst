@@ -244,25 +244,29 @@ steps at each trial and ends within one LSB.
 Parameter                                         Value         Source
 ================================================  ============  =====================================
 code range                                        0 to 63       ``rtl/trim_sar.sv``
-trim range at the output, tt                      117.1 mV      transistors, ``dac_linearity``
-LSB at the output, tt                             1.859 mV      transistors, ``dac_linearity``
-DNL and INL, ten mismatch samples at tt           0.31, 0.19    transistors, ``make dac-linearity``
+trim range at the output, tt                      116.3 mV      transistors, ``dac_linearity``
+LSB at the output, tt                             1.845 mV      transistors, ``dac_linearity``
+DNL and INL, ten mismatch samples at tt           0.51, 0.29    transistors, ``make dac-linearity``
                                                   LSB at most
-comparator offset σ, 20 mismatch samples at tt    0.853 mV      transistors, ``comparator_offset``
-comparator noise at tt                            147.5 µV      estimate, ``comparator_noise``
-trimmed offset, largest of 10,000 parts           4.72 mV       model, ``make trim-record``
-trimmed offset, 99th percentile of 10,000 parts   3.26 mV       model, ``make trim-record``
+comparator offset σ, 20 mismatch samples at tt    0.784 mV      transistors, ``comparator_offset``
+comparator noise at tt                            147.4 µV      estimate, ``comparator_noise``
+trimmed offset, largest of 10,000 parts           4.49 mV       model, ``make trim-record``
+trimmed offset, 99th percentile of 10,000 parts   3.14 mV       model, ``make trim-record``
 parts over 8 mV                                   0 of 10,000   model, ``make trim-record``
-parts whose two resets end one code apart         4.85%         model, ``make trim-record``
+parts whose two resets end one code apart         4.87%         model, ``make trim-record``
 ================================================  ============  =====================================
 
 The block runs are ``signoff sim model/records.toml BENCH --corner tt``, with
-``--samples 10`` for the DAC and ``--samples 20`` for the comparator offset.
-The trim record uses the untrimmed spread of the fifteen cal runs of a
-clean-clone CI run of commit 26f3dba (σ 10.61 mV). The run named under the
-characteristics table draws other samples, since the DC DAC's and the hold's
-devices were added (untrimmed 1.77 to 17.56 mV), and was not fed to the
-record. Because the decision
+``--samples 10`` for the DAC and ``--samples 20`` for the comparator offset,
+and the range and LSB are those of the run without mismatch. The trim record
+uses the untrimmed spread of the fifteen cal runs of the CI run named under
+the characteristics table (σ 7.35 mV, ``make trim-record`` with ``CAL_RUN``
+set to that run's folder). The post-amplifier's common-mode loop loads the
+outputs with 40 kΩ between them, which lowers the LSB by 0.7%. Its devices
+also take mismatch draws of their own, so the ten DAC samples are other
+draws than before it. In an exploratory copy with the loop's amplifier
+disconnected (not kept) the same draws gave the same DNL of 0.51 LSB, so the
+loop does not set it. Because the decision
 noise can turn a decision whose residual is within it of zero, about one part
 in twenty returns a code one step away on a second reset. The offset of
 either code stays within the 8 mV limit, but the specification asks for the
@@ -430,12 +434,12 @@ fast four samples of five miss one or two LOS transitions within the 1 to
 Start-up
 --------
 
-The TIA biases itself through its feedback loop. With VCC, VDDD and the bias
-currents ramped from zero in 1 µs, the core and post-amplifier levels settle
-within 5 mV of their operating point at most 0.1 ns after the ramp ends at
-every corner at 0 and 85 C, with the kit's self-heating model on
-(``signoff sim signoff/frontend.toml startup -j 2``, commit 39f9b5b; the CI
-run named under the characteristics table gives the row). Hold RST_N low
+The TIA biases itself through its feedback loop, and the post-amplifier's
+common-mode loop settles behind it. With VCC, VDDD and the bias currents
+ramped from zero in 1 µs, the core and post-amplifier levels settle within
+5 mV of their operating point at most 13.5 ns after the ramp ends (slow,
+85 C) at every corner at 0 and 85 C, with the kit's self-heating model on
+(row startup of the CI run named under the characteristics table). Hold RST_N low
 for 1 µs after both supplies are in range, as given
 under Operating conditions.
 

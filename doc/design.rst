@@ -491,11 +491,11 @@ Figure, every crossing at 0 and 85 C          Worst                      Range
 ============================================  =========================  ==========================
 loop phase margin, dark and 100 µA            85.96°, fast_rhigh 0 C     85.96° to 95.97°
 loop unity-gain frequency                                                2.4 to 15.9 MHz
-output common mode, dark to 100 µA            +14.1 mV, slow_hot 85 C    +9.4 to +14.1 mV
+output common mode, dark to 100 µA            +14.1 mV, slow 85 C        +9.0 to +14.1 mV
 ============================================  =========================  ==========================
 
-The figures come from ``signoff sim signoff/crossings.toml postamp_loop`` on
-the working tree that became the commit adding the loop. Without the loop the
+The figures come from ``signoff run signoff/crossings.toml`` in the
+clean-clone CI run of commit 2b6de62. Without the loop the
 output common mode rose by 0.26 V at fast with 100 µA (2.146 to 2.407 V),
 and the cascodes reached 1.605 V of Vce there and 1.658 V at ss, 2.625 V and
 85 C (``vce_light``, see the design notes).

@@ -1217,3 +1217,11 @@ Cal runs past their time-out
    cal bench's time-out in ``signoff/frontend.toml`` is now 9 minutes. The
    bench itself is unchanged, and it still exceeds its budget of 3 minutes a
    run.
+
+Trim record with no cal runs
+   ``make trim-record`` stopped with "no runs of cal under
+   build/signoff/frontend", because it read each run's ``run.log``, which
+   only a deck bench writes, and cal has been a command bench, whose runs
+   keep ``command.log``. The record now reads whichever of the two a run
+   holds (a case in ``tests/test_trim.py``).
+

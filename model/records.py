@@ -27,7 +27,9 @@ def say(text):
 
 
 def run_logs(folder, bench):
-    logs = sorted((folder / "spec" / bench).glob("*/run.log"))
+    """The log of each run of BENCH: run.log of a deck, command.log of a command bench."""
+    logs = sorted(path for run in (folder / "spec" / bench).glob("*/") for path in
+                  [run / "run.log", run / "command.log"] if path.is_file())
     if not logs:
         sys.exit(f"records: no runs of {bench} under {folder}; run its make target first")
     return logs

@@ -84,3 +84,18 @@ def test_dac_curve_with_a_code_missing_fails(tmp_path):
     (run / "run.log").write_text("".join(f"code {code}: output {-2 * code} mV\n" for code in range(63)))
     with pytest.raises(SystemExit):
         records.dac_curves(tmp_path)
+
+
+def test_command_bench_logs_are_read(tmp_path):
+    for sample, offset in ((1, -3.5), (2, 4.25)):
+        run = tmp_path / "spec" / "cal" / f"tt_sample_{sample}"
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(f"cal_run: simulating cal.sp\noffset_signed_untrimmed_mv = {offset}\n")
+    logs = records.run_logs(tmp_path, "cal")
+    assert [records.printed(log, "offset_signed_untrimmed_mv") for log in logs] == [-3.5, 4.25]
+
+
+def test_bench_without_runs_fails(tmp_path):
+    (tmp_path / "spec" / "cal" / "tt_sample_1").mkdir(parents=True)
+    with pytest.raises(SystemExit):
+        records.run_logs(tmp_path, "cal")

@@ -29,60 +29,57 @@ detector on their own supply VCC_LA.
 ## Results
 
 Figures from `signoff run signoff/frontend.toml` in `.ci/run` on a clean clone
-of commit 606300f with an empty HOME (`build/signoff/frontend/spec/table.md`),
+of commit 2b6de62 with an empty HOME (`build/signoff/frontend/spec/table.md`),
 at the corners tt (2.5 V, 27 C), slow (ss, 2.375 V, 0 C) and fast (ff, 2.625 V,
 85 C). Every analog figure simulates the extracted TIA core and the other
-blocks as schematics. That run ended in SIGNOFF OPEN on the whole circuit: its
-only failing items are the four loss-of-signal rows, which miss over mismatch
-and stand in `signoff/pending`. The crossings and the drawn core ended in
-SIGNOFF PASS, all eight planted faults were caught, and `.ci/run` exited 0
-after 2139 s. The later clean-clone CI of commit a91acf8, which added the
-filter's tracking capacitors and the paced tracking logic, ended in SIGNOFF
-FAIL on the whole circuit: besides the four loss-of-signal rows, the fault
-rf_segment_count could not be judged because its patched copy's operating
-point failed at slow and 0 C; it stands in `signoff/pending`. The receiver
-decks run outside CI (`make receiver`); their figures are in
+blocks as schematics. In that run the whole circuit's failing rows were the
+four loss-of-signal rows, which miss over mismatch and stand in
+`signoff/pending`. All eight planted faults were caught, rf_segment_count
+among them at every corner, so its pending row, which that run still carried,
+is removed. The crossings and the drawn core ended in SIGNOFF PASS. The
+receiver decks run outside CI (`make receiver`); their figures are in
 `doc/datasheet.rst`. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | TIA core transimpedance at 10 MHz | at least 60 | 62.51 | dBohm | fast temp=0 | 62.51 | 66.679 | met on the schematic |
-| -3 dB bandwidth at the output | at least 900 | 1114 | MHz | slow temp=85 | 1114 | 2156.7 | met on the schematic |
-| passband peaking at the output | at most 1 | 0.13591 | dB | fast temp=0 | 0.047859 | 0.13591 | met on the schematic |
+| -3 dB bandwidth at the output | at least 900 | 1128.3 | MHz | slow temp=85 | 1128.3 | 2191.7 | met on the schematic |
+| passband peaking at the output | at most 1 | 0.21889 | dB | fast temp=0 | 0.10758 | 0.21889 | met on the schematic |
 | input-referred noise, 1 MHz to 1 GHz | at most 300 | 219.05 | nA | slow temp=85 | 197.42 | 219.05 | met on the schematic |
 | input-referred noise, 1 MHz to 1 GHz (stretch) | at most 250 | 219.05 | nA | slow temp=85 | 197.42 | 219.05 | met on the schematic (stretch) |
-| output offset after trim, magnitude | at most 8 | 2.6905 | mV | fast sample 5 | 0.072688 | 2.6905 | met on the schematic |
-| output offset before trim, magnitude | no limit | 1.7727 | mV | tt sample 1 | 1.7727 | 17.564 | measured on the schematic (stretch) |
+| output offset after trim, magnitude | at most 8 | 2.283 | mV | slow sample 5 | 0.10037 | 2.283 | met on the schematic |
+| output offset before trim, magnitude | no limit | 10.592 | mV | tt sample 1 | 2.3922 | 13.059 | measured on the schematic (stretch) |
 | clock cycles from reset release to done | at most 100 | 79 | cycles | tt sample 1 | 79 | 79 | met on the schematic |
-| largest npn13G2 collector-emitter voltage | at most 1.5 | 1.4611 | V | fast | 1.0846 | 1.4611 | met on the schematic |
-| supply power, both supplies and the bias currents | at most 40 | 33.579 | mW | tt | 33.579 | 33.579 | met on the schematic |
+| largest npn13G2 collector-emitter voltage | at most 1.5 | 1.346 | V | fast | 1.0464 | 1.346 | met on the schematic |
+| supply power, both supplies and the bias currents | at most 40 | 34.953 | mW | tt | 34.953 | 34.953 | met on the schematic |
 | whole circuit: calibration, repeated reset and data, typical corner | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
 | whole circuit: calibration, repeated reset and data | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| TIA loop phase margin | at least 45 | 77.217 | deg | fast temp=0 | 77.217 | 85.449 | met on the schematic |
-| core and post-amplifier levels settled after the supply ramp from zero | at most 1000 | 0.1 | ns | tt temp=85 | 0 | 0.1 | met on the schematic |
-| model against transistors, integrated input noise | at most 1.5 | 0.4664 | dB | slow | 0.297 | 0.4664 | met on the schematic |
+| TIA loop phase margin | at least 45 | 77.219 | deg | fast temp=0 | 77.219 | 85.416 | met on the schematic |
+| core and post-amplifier levels settled after the supply ramp from zero | at most 1000 | 13.5 | ns | slow temp=85 | 0 | 13.5 | met on the schematic |
+| model against transistors, integrated input noise | at most 1.5 | 0.4663 | dB | slow | 0.2974 | 0.4663 | met on the schematic |
 | self-checking bench of the calibration logic | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 | 8.0134 | ns | tt | 8.0134 | 8.0134 | met |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1223 | ns | tt | 0.1223 | 0.1223 | met |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 7.7446 | ns | tt | 7.7446 | 7.7446 | met |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1295 | ns | tt | 0.1295 | 0.1295 | met |
 | routing violations after detailed route | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | injected offsets of +20 and -20 mV whose code lands more than one code from the expected one | at most 0 | 0 | cases | tt sample 1 | 0 | 0 | met on the schematic |
-| supply power, both supplies and the bias currents, every corner | no limit | 33.579 | mW | tt | 25.304 | 42.944 | measured on the schematic (stretch) |
-| VCC supply current, bias currents included | no limit | 13.432 | mA | tt | 10.654 | 16.359 | measured on the schematic (stretch) |
-| VDDD supply current | no limit | 0.093249 | uA | tt | 0.081716 | 0.16823 | measured on the schematic (stretch) |
+| supply power, both supplies and the bias currents, every corner | no limit | 34.953 | mW | tt | 25.988 | 45.447 | measured on the schematic (stretch) |
+| VCC supply current, bias currents included | no limit | 13.981 | mA | tt | 10.942 | 17.313 | measured on the schematic (stretch) |
+| VDDD supply current | no limit | 0.37639 | uA | tt | 0.33079 | 0.43293 | measured on the schematic (stretch) |
+| largest npn13G2 collector-emitter voltage of the receiver, 50 and 100 uA of steady light cancelled by the DC code | at most 1.5 | 1.3152 | V | fast | 1.1256 | 1.3152 | met on the schematic |
 | replica DC DAC range, code 0 to 1023 | at least 110 | 120.17 | uA | slow | 120.17 | 120.91 | met on the schematic |
 | largest replica DC DAC step over the codes 0 to 64 | at most 0.125 | 0.11831 | uA | fast | 0.11759 | 0.11831 | met on the schematic |
 | replica DC DAC steps that do not raise the current | at most 0 | 0 | steps | tt sample 1 | 0 | 0 | met on the schematic |
 | capacitance that the replica DC DAC adds at REP_IN, code 0 | at most 40 | 15.935 | fF | slow | 15.316 | 15.935 | met on the schematic |
-| limiting amplifier gain at 100 MHz, loaded with 100 fF a side and 5 kOhm | at least 40 | 44.629 | dB | fast | 44.629 | 53.478 | met on the schematic |
-| limiting amplifier -3 dB bandwidth, same load | at least 1500 | 3103.5 | MHz | slow | 3103.5 | 3583 | met on the schematic |
-| limiting amplifier output, peak-to-peak differential, limited | at least 400 | 596.67 | mV | fast | 596.67 | 667.56 | met on the schematic |
-| limiting amplifier output 20 to 80% edge, the slower one, 1.25 Gb/s 0101 of 10 mV | at most 200 | 52.846 | ps | fast | 50.124 | 52.846 | met on the schematic |
-| offset loop low-frequency corner | at most 500 | 202.42 | kHz | slow | 121.29 | 202.42 | met on the schematic |
-| offset loop phase margin, none for a loop of the wrong sign | at least 45 | 78.783 | deg | slow | 78.783 | 85.037 | met on the schematic |
-| limiting amplifier output offset, transient started off balance by a 4 mV input step | at most 20 | 7.4835 | mV | fast sample 5 | 0.055975 | 7.4835 | met on the schematic |
-| offset-loop correction's rate under HOLD against its running rate, 4 mV input step, output limited | at most 0.01 | 0.00022593 | ratio | fast | 5.7442e-05 | 0.00022593 | met on the schematic |
-| limiting amplifier input capacitance a side, at 100 MHz | at most 100 | 29.202 | fF | slow | 25.369 | 29.202 | met on the schematic |
+| limiting amplifier gain at 100 MHz, loaded with 100 fF a side and 5 kOhm | at least 40 | 44.589 | dB | fast | 44.589 | 53.439 | met on the schematic |
+| limiting amplifier -3 dB bandwidth, same load | at least 1500 | 3072.4 | MHz | slow | 3072.4 | 3560.4 | met on the schematic |
+| limiting amplifier output, peak-to-peak differential, limited | at least 400 | 596.65 | mV | fast | 596.65 | 667.57 | met on the schematic |
+| limiting amplifier output 20 to 80% edge, the slower one, 1.25 Gb/s 0101 of 10 mV | at most 200 | 53.134 | ps | fast | 50.227 | 53.134 | met on the schematic |
+| offset loop low-frequency corner | at most 500 | 213.64 | kHz | slow | 128.22 | 213.64 | met on the schematic |
+| offset loop phase margin, none for a loop of the wrong sign | at least 45 | 78.683 | deg | slow | 78.683 | 84.998 | met on the schematic |
+| limiting amplifier output offset, transient started off balance by a 4 mV input step | at most 20 | 6.9657 | mV | fast sample 5 | 0.74648 | 6.9657 | met on the schematic |
+| offset-loop correction's rate under HOLD against its running rate, 4 mV input step, output limited | at most 0.01 | 0.00023496 | ratio | fast | 7.1272e-05 | 0.00023496 | met on the schematic |
+| limiting amplifier input capacitance a side, at 100 MHz | at most 100 | 41.143 | fF | slow | 32.345 | 41.143 | met on the schematic |
 | limiting amplifier power from VCC_LA, bias current included | at most 20 | 12.641 | mW | tt | 12.641 | 12.641 | met on the schematic |
 | LOS assert level, the largest step with LOS asserted going down | at least 1 |  | uA |  |  |  | not measured |
 | LOS deassert level, the smallest step with LOS deasserted going up | at most 3 |  | uA |  |  |  | not measured |
