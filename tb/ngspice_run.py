@@ -66,7 +66,8 @@ def inline(path):
     lines = []
     for line in Path(path).read_text().splitlines():
         words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and (ROOT / words[1]).is_file():
+        if (len(words) == 2 and words[0].lower() == ".include" and not words[1].startswith(("/", "$"))
+                and (ROOT / words[1]).is_file()):
             lines.append(inline(ROOT / words[1]))
             continue
         lines.append(line.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk")))

@@ -42,13 +42,6 @@ def device_vce(output):
     return devices
 
 
-def worst_device(output):
-    """Return the name and Vce of the device with the largest Vce in a run's probe lines."""
-    devices = device_vce(output)
-    name = max(devices, key=devices.get)
-    return name, devices[name]
-
-
 def block_vce(devices):
     """Return {block: largest Vce} for the receiver's blocks, failing on a block with no device."""
     found = {}
@@ -76,13 +69,14 @@ def main():
         for figure in ("vce_max_v", "vbc_max_v", "dc_code", "out_cm_v"):
             if figure not in found:
                 raise SystemExit(f"{LABEL}: the {name} run printed no {figure}")
-        device, vce = worst_device(output)
+        devices = device_vce(output)
+        device = max(devices, key=devices.get)
         results[name] = found
         if name in LIGHT:
-            for block, value in block_vce(device_vce(output)).items():
+            for block, value in block_vce(devices).items():
                 blocks[block] = max(value, blocks.get(block, value))
         print(f"{LABEL}: {name}: DC code {found['dc_code']:.0f}, output common mode "
-              f"{found['out_cm_v']:.4f} V, largest Vce {vce:.4f} V at {device}", file=sys.stderr, flush=True)
+              f"{found['out_cm_v']:.4f} V, largest Vce {devices[device]:.4f} V at {device}", file=sys.stderr, flush=True)
         for figure in ("vce_max_v", "vbc_max_v", "dc_code", "out_cm_v", "residual_mv"):
             if figure in found:
                 print(f"{figure}_{name} = {found[figure]:.6g}")

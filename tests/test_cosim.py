@@ -68,3 +68,13 @@ def test_netlist_include_through_a_space_fails(tmp_path):
     folder = tmp_path / "Run"
     with pytest.raises(SystemExit, match="space"):
         ngspice_run.netlist_include(tmp_path / "Other Folder" / "cells.spice", folder)
+
+
+def test_inline_takes_project_includes_only(tmp_path):
+    deck = tmp_path / "deck.sp"
+    absolute = ROOT / "tb" / "measure" / "stb.inc"
+    deck.write_text(f"Title\n.include tb/measure/stb.inc\n.include {absolute}\n.include npn_probes.inc\n.end\n")
+    text = ngspice_run.inline(deck)
+    assert text.count("Worst margin of the two TIA loops") == 1
+    assert f".include {absolute}" in text
+    assert ".include npn_probes.inc" in text

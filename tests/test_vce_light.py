@@ -1,7 +1,7 @@
 # Worst device of the light bench's probe lines
 import pytest
 
-from vce_light_run import block_vce, worst_device
+from vce_light_run import block_vce, device_vce
 
 LINES = {
     "xrx.xfe.xpost.xqcasn": "npn xrx.xfe.xpost.xqcasn: vce 1.4210 V, vbc 0.1800 V",
@@ -13,18 +13,20 @@ LINES = {
                                    ("xrx.xla.xgain.xq1tail", "xrx.xfe.xpost.xqcasn")])
 def test_worst_device_in_both_orders(order):
     output = "\n".join(["vce_light: dark OUTP - OUTN -0.6 mV"] + [LINES[name] for name in order])
-    assert worst_device(output) == ("xrx.xfe.xpost.xqcasn", pytest.approx(1.421))
+    devices = device_vce(output)
+    assert max(devices, key=devices.get) == "xrx.xfe.xpost.xqcasn"
+    assert devices == {"xrx.xfe.xpost.xqcasn": pytest.approx(1.421), "xrx.xla.xgain.xq1tail": pytest.approx(1.392)}
 
 
-def test_worst_device_reads_vce_not_vbc():
+def test_device_vce_reads_vce_not_vbc():
     output = "npn xa: vce 0.3000 V, vbc 0.9000 V\nnpn xb: vce 0.8000 V, vbc 0.1000 V"
-    assert worst_device(output) == ("xb", pytest.approx(0.8))
+    assert device_vce(output) == {"xa": pytest.approx(0.3), "xb": pytest.approx(0.8)}
 
 
 @pytest.mark.parametrize("output", ["", "vce_max_v = 1.2", "npn xa: vce V, vbc 0.1 V", "npn xa: vce nan V, vbc 0.1 V"])
 def test_no_probe_line_fails(output):
     with pytest.raises(SystemExit):
-        worst_device(output)
+        device_vce(output)
 
 
 def test_block_maxima():

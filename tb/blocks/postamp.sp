@@ -6,17 +6,9 @@
 * supplies
 vcc vcc 0 {vdd}
 
-* real TIA core with its photodiode, whose outputs and cascode string bias the post-amplifier
-* An ideal 2 Vbe + 0.15 V put vcas 0.1 V above the string at fast and 85 C, which hid the Vce
-* that the whole circuit reaches with 100 uA.
-* The core has a supply of its own, so supply_ma stays the post-amplifier's.
-vcc_core vcc_core 0 {vdd}
-iphoto vcc_core pd dc 100n
-cpd vcc_core pd 1p
-rpd pd in 20
-ibias vcc_core ib_cas 100u
-rbias_source vcc_core ib_cas 1meg
-xcore in in rep_in rep_in vcc_core tia_out rep_out vcas vcc_core 0 ib_cas tia_core
+* real TIA core, dark
+.param light=0
+.include tb/blocks/postamp_core.inc
 
 * small-signal drive in series with the core outputs
 vrep rep_out rep_src dc 0 ac 0.5
@@ -24,11 +16,7 @@ vphoto tia_out tia_src dc 0 ac 0.5 180
 rsrcp rep_src inp 20
 rsrcn tia_src inn 20
 
-* start near the bias point, because the self-heating HBT models stall from zero
-.nodeset v(in)=0.8 v(rep_in)=0.8 v(tia_out)=1.0 v(rep_out)=1.0 v(vcas)=1.7 v(ib_cas)=1.7
-+ v(xcore.xsignal.x)=1.9 v(xcore.xsignal.c1)=0.9 v(xcore.xsignal.c3)=1.8 v(xcore.xsignal.f)=0.8
-+ v(xcore.xreplica.x)=1.9 v(xcore.xreplica.c1)=0.9 v(xcore.xreplica.c3)=1.8 v(xcore.xreplica.f)=0.8
-+ v(xcore.d1)=0.9 v(xcore.d2)=0.15
+* post-amplifier near its bias point
 .nodeset v(outp)=1.9 v(outn)=1.9 v(xdut.xstage.top)=2.1 v(xdut.xstage.colp)=0.8 v(xdut.xstage.coln)=0.8
 + v(xdut.xstage.emp)=0.19 v(xdut.xstage.emn)=0.19 v(xdut.xstage.tail)=0.17
 

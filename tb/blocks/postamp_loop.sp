@@ -7,23 +7,10 @@
 * supplies
 vcc vcc 0 {vdd}
 
-* real TIA core with its photodiode, as in the post-amplifier bench
-* The replica input takes the photocurrent that the DC loop would cancel there, so both TIA
-* outputs fall together as under steady light.
-vcc_core vcc_core 0 {vdd}
-iphoto vcc_core pd dc {100n + light}
-cpd vcc_core pd 1p
-rpd pd in 20
-irep vcc_core rep_in dc {light}
-ibias vcc_core ib_cas 100u
-rbias_source vcc_core ib_cas 1meg
-xcore in in rep_in rep_in vcc_core tia_out rep_out vcas vcc_core 0 ib_cas tia_core
+* real TIA core, the light cancelled at its replica input
+.include tb/blocks/postamp_core.inc
 
-* start near the bias point, because the self-heating HBT models stall from zero
-.nodeset v(in)=0.8 v(rep_in)=0.8 v(tia_out)=1.0 v(rep_out)=1.0 v(vcas)=1.7 v(ib_cas)=1.7
-+ v(xcore.xsignal.x)=1.9 v(xcore.xsignal.c1)=0.9 v(xcore.xsignal.c3)=1.8 v(xcore.xsignal.f)=0.8
-+ v(xcore.xreplica.x)=1.9 v(xcore.xreplica.c1)=0.9 v(xcore.xreplica.c3)=1.8 v(xcore.xreplica.f)=0.8
-+ v(xcore.d1)=0.9 v(xcore.d2)=0.15
+* both post-amplifiers near their bias point
 .nodeset v(outp)=1.9 v(outn)=1.9 v(xstage.top)=2.1 v(xstage.colp)=0.8 v(xstage.coln)=0.8
 + v(xstage.emp)=0.19 v(xstage.emn)=0.19 v(xstage.tail)=0.17
 .nodeset v(closed_p)=1.9 v(closed_n)=1.9 v(xdut.xstage.top)=2.1 v(xdut.xstage.colp)=0.8
