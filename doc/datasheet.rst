@@ -303,7 +303,8 @@ corner. Code 0 puts no current into REP_IN, so the dark rows of the front end
 do not see the loop. As the loop pulls both TIA outputs down under light, the
 post-amplifier's common-mode loop holds OUTP and OUTN at 0.78 VCC, within
 14 mV of their dark level up to 100 µA, so the cascodes and the limiting
-amplifier keep their headroom (row ``vce_light``). The loop shares the comparator's offset with the trim,
+amplifier keep their headroom (row ``vce_light`` and the loop bench
+``postamp_loop`` of the CI run named under the characteristics table). The loop shares the comparator's offset with the trim,
 so the centring under light is judged against the trimmed dark level.
 
 The receiver decks are run outside CI, at tt only, by ``make receiver``
@@ -428,7 +429,12 @@ hysteresis and switches within 0.31 to 0.36 µs, and the detector takes
 3.53 mW from VCC_LA. At slow four samples of five give 2.7 dB of hysteresis
 against the 3 dB minimum, and at
 fast four samples of five miss one or two LOS transitions within the 1 to
-2.82 µA sweep. These rows are open.
+2.82 µA sweep. In the CI run named under the characteristics table, whose
+mismatch draws moved with the post-amplifier's new devices, the tt samples
+give the same ranges, the slow samples give 1.80, 3.60, 4.50, 2.70 and
+2.70 dB of hysteresis, and at fast samples 1, 3 and 4 stop with 'timestep
+too small' at the detector's input device within the first 0.1 µs while
+samples 2 and 5 miss one transition. These rows are open.
 
 
 Start-up
@@ -471,8 +477,8 @@ Open items
   100 µA pattern, so the receiver at 50 and 90 µA and its loss-of-signal
   checks are not characterised.
 * The receiver decks run outside CI and at tt only.
-* The loss-of-signal levels miss over mismatch at fast, and in one sample at
-  tt and at slow.
+* The loss-of-signal levels miss over mismatch at fast and at slow, where
+  three samples of five give under 3 dB of hysteresis.
 * The untrimmed offset is reported without a limit.
 
 Plots

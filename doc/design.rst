@@ -440,17 +440,19 @@ outputs.
 
 Under steady light the DC loop cancels the photocurrent at the replica input,
 so both TIA outputs fall together by the photocurrent times the core's DC
-transimpedance, about 0.17 V at 100 µA. The tail node sits near 0.2 V in the
-dark and loses up to two thirds of its current, and no current source fits in
-that headroom. A common-mode loop therefore holds the outputs. Its amplifier
+transimpedance, about 0.17 V at 100 µA (see DC levels). The tail node sits
+near 0.2 V in the dark and loses up to two thirds of its current (see the
+design notes), and no current source fits in that headroom. A common-mode loop therefore holds the outputs. Its amplifier
 compares two thirds of the output common mode, taken through 20 kΩ from each
 output, with 0.52 VCC from a divider of the same resistor, so the output
 common mode settles at 0.78 VCC. An sg13_hv_nmos pair with a pmos mirror
 drives the gate of an sg13_hv_nmos sink at the load top, which takes up the
 current that the tail loses. The set point lies below the loads' own dark
-level at every corner (0.79 to 0.82 VCC), so the sink carries current in the
-dark too and the loop never opens. The sink is a thick-oxide MOS because an
-npn13G2 from the load top to ground would see about 2.2 V of Vce. The noise of
+level at every corner (0.79 to 0.82 VCC at tt, slow, fast and the four
+crossings of ``vce_light`` without the loop, on commit fc6d892), so the sink
+carries current in the dark too and the loop never opens. The sink is a
+thick-oxide MOS because an npn13G2 from the load top to ground would see
+nearly the whole load-top voltage as Vce, above 1.5 V. The noise of
 the amplifier and the sink reaches both outputs alike.
 
 The stage (``postamp_stage``) and the common-mode amplifier

@@ -496,7 +496,14 @@ Operating point of the stability bench with the common-mode loop
    fast and 0 C failed in gmin and source stepping and in its
    pseudo-transient (``signoff sim signoff/frontend.toml stb --corner
    tt,slow,fast``). Node sets on the post-amplifier and its loop, as in the
-   other whole-circuit decks, converge it.
+   other whole-circuit decks, converge it. At slow and 0 C the same bench,
+   and the LOS bench's front end in two slow samples, still reached their
+   operating point only through the transient fallback in the clean-clone
+   CI of commit 390583d, and its phase margin read 85.41° there against
+   85.36° from a direct solve. ``.option noopiter`` in those two decks,
+   which skips the first plain Newton solve, converges them directly
+   (``signoff sim signoff/frontend.toml stb ac --corner tt,slow,fast`` and
+   ``los_detector --corner slow``).
 
 Hold ratio masking a fault
    In the clean-clone CI of commit 65bb977 the fault offset_loop_sign was

@@ -355,8 +355,10 @@ cases came out of both.
      - medium
      - ``tb/blocks/postamp.sp`` now takes its inputs and cascode bias from
        the real TIA core with its photodiode, dark and at 100 µA.
-     - Row ``postamp_vce`` of ``signoff/crossings.toml``: 1.4735 V at fast
-       and 85 C (``signoff sim signoff/crossings.toml postamp``).
+     - Row ``postamp_vce`` of ``signoff/crossings.toml`` (1.332 V at
+       slow_hot_high and 85 C in the clean-clone CI of commit 2b6de62), and
+       row ``vce_light`` with 50 and 100 µA cancelled at tt, slow, fast and
+       four crossings.
    * - R23
      - The datasheet labelled as extraction rows whose figure or worst
        device is set by a schematic block, and gave power at tt alone.
@@ -430,6 +432,13 @@ cases came out of both.
      - The faults ``offset_loop_sign`` and ``offset_loop_sign_margin``, and
        the positive-feedback known-answer cases in
        ``tests/test_measure.py``.
+   * - R30
+     - The post-amplifier's output common mode rises under 100 µA, and the
+       limiting amplifier's first tail follows it.
+     - high
+     - The post-amplifier's common-mode loop holds it at 0.78 VCC.
+     - Row ``vce_light`` over the amplifier's devices; its Vbc is ``la_vbc``
+       in ``signoff/pending``.
    * - R31
      - HOLD shunts the integrator, so a settled correction decays while
        HOLD is high. ``la_hold_ratio`` starts balanced and cannot show it.
@@ -442,3 +451,20 @@ cases came out of both.
      - high
      - A common-mode loop sinks current at the post-amplifier's load top.
      - Rows ``vce_light`` and ``postamp_cm_margin``.
+   * - R35
+     - rf_segment_count was unjudged at slow and 0 C; operating points
+       there needed the transient fallback.
+     - medium
+     - ``noopiter`` in the stability and LOS front-end decks. The fault's
+       copy converges since the post-amplifier's loop; why was not traced.
+     - The fault caught at every corner in CI of commit 2b6de62; no
+       transient fallback in ac, noise and stb.
+   * - R36
+     - The README's ``make`` under a path with a space stopped at "Could
+       not find include file".
+     - medium
+     - Project includes relative to the root, inlined; the netlist's include
+       relative to the run folder.
+     - Co-simulation and model tests in such a folder, and the newcomer
+       ``make`` in ``/tmp/New User6/Clone``.
+

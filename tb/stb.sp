@@ -36,6 +36,11 @@ Cw_sense_n sense_n 0 6f
 .nodeset v(xpost.cm_gate)=0.95 v(xpost.xcm.cm_sense)={0.52*vdd} v(xpost.xcm.cm_ref)={0.52*vdd}
 + v(xpost.xcm.cm_source)=0.45 v(xpost.xcm.cm_mirror)={vdd-1.2} v(xpost.xcm.cm_bias)=1.0
 
+* Skip the first plain Newton solve. With the post-amplifier's common-mode loop, the operating
+* point at ss, 2.375 V and 0 C otherwise failed in gmin and source stepping and was reached only
+* through a transient.
+.option noopiter
+
 .control
 set num_threads=1
 ac dec 40 1e5 50e9

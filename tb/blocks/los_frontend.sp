@@ -11,6 +11,11 @@ Iphoto vcc pd_inner dc 0 ac 1
 Xfe in vcc outp outn clk cmp d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 track vcc vddd 0
 + ib_cas ib_dac ib_dc frontend
 
+* Skip the first plain Newton solve. At ss, 2.375 V and 0 C with two of the mismatch samples the
+* operating point otherwise failed in gmin and source stepping and was reached only through a
+* transient.
+.option noopiter
+
 .control
 set num_threads=1
 
